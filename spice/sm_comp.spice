@@ -1,0 +1,43 @@
+.subckt sm_comp VDD VSS INP INN CLKC OUT
+
+* TAIL AND INPUT PAIR
+XM0 tail CLKC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small tail keeps the integration slow and the supply charge low
+XM1 dp INP tail VSS sky130_fd_pr__nfet_01v8 W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 12 um2 for 1.5 mV sigma of the pair
+XM2 dn INN tail VSS sky130_fd_pr__nfet_01v8 W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 12 um2 for 1.5 mV sigma of the pair
+
+* REGENERATIVE LATCH
+XM3 lp ln dp VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 so its offset stays small behind the pair gain
+XM4 ln lp dn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 so its offset stays small behind the pair gain
+XM5 lp ln VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the nMOS latch, 1 um for modest load
+XM6 ln lp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the nMOS latch, 1 um for modest load
+
+* PRECHARGE
+XM7 lp CLKC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, 50 ns of reset is ample
+XM8 ln CLKC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, 50 ns of reset is ample
+XM9 dp CLKC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, 50 ns of reset is ample
+XM10 dn CLKC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, 50 ns of reset is ample
+
+* NAND SR LATCH
+XM11 q lp VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
+XM12 q qb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
+XM13 q qb sq VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
+XM14 sq lp VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
+XM15 qb ln VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
+XM16 qb q VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
+XM17 qb q sqb VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
+XM18 sqb ln VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
+
+* OUTPUT BUFFER
+XM19 OUT qb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nMOS for even edges
+XM20 OUT qb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
+
+* WIRE LOADS
+Cwdp dp VSS 2f
+Cwdn dn VSS 2f
+Cwlp lp VSS 3f
+Cwln ln VSS 3f
+Cwq q VSS 2f
+Cwqb qb VSS 2f
+Cwout OUT VSS 5f
+
+.ends

@@ -1,0 +1,61 @@
+* S-AC unit: h(a) from the margin-propagation equation with three splines,
+* sum_j ([a + O_j - h]+ + [r + O_j - h]+) = C, affine part removed, copied x8.
+.subckt sm_sac VDD VSS A IB OUT
+
+* BIAS REFERENCE
+XPB IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 125 nA reference, 8 unit fingers of 15.6 nA
+
+* INPUT COPIES
+XPA A A VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a up to 1 uA, W=4 for copy match
+XPA1 NA1 A VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ spline 1 copy of a
+XPA2 NA2 A VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ spline 2 copy of a
+XPA3 NA3 A VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ spline 3 copy of a
+
+* SPLINE OFFSETS
+XPO1 NA1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ O1 = 8 units
+XPO2 NA2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ O2 = 2 units
+XPO3 NA3 IB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=2 nf=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ O3 = 3 units
+XPR1 NR1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=33 L=2 nf=33 ad=9.57 as=9.57 pd=66.58 ps=66.58 $ r + O1 = 33 units
+XPR2 NR2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=26 L=2 nf=26 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ r + O2 = 26 units
+XPR3 NR3 IB VDD VDD sky130_fd_pr__pfet_01v8 W=27 L=2 nf=27 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ r + O3 = 27 units
+
+* MARGIN LOOP
+XMA1 NA1 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks h, lvt for headroom at ss_cold
+XMA2 NA2 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA3 NA3 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR1 NR1 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR2 NR2 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR3 NR3 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDA1 NA1 NA1 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rectifier, short L for a fast turn-on
+XDA2 NA2 NA2 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDA3 NA3 NA3 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDR1 NR1 NR1 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDR2 NR2 NR2 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDR3 NR3 NR3 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* HYPER-PARAMETER C
+XPC NC IB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 125 nA into the C reference
+XNCR NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ C reference diode, 8 unit fingers
+XNC S NC VSS VSS sky130_fd_pr__nfet_01v8 W=45 L=4 nf=45 ad=13.1 as=13.1 pd=90.6 ps=90.6 $ C = 45 units, 703 nA
+
+* AFFINE REMOVAL
+XMH P S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of h
+XPS P IB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 units, h(0) less 26 nA standing current
+XPP P P VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries h - h(0) + 20 nA
+XPY Y P VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OUTPUT COPY x8
+XNY Y Y VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=4 for the x8 copy match
+XNO OC Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ gain 8, same finger as XNY
+XNK OUT VC OC VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output cascode, holds OC against a 0.6 V load swing
+
+* CASCODE BIAS
+XPK VC IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 62 nA
+XNK1 VC VC VK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two diodes put OC near 0.25 V above a saturated copy
+XNK2 VK VK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* WIRE LOADS
+CW1 S VSS 5f
+CW2 A VSS 5f
+CW3 OC VSS 3f
+.ends
