@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl system test signoff check clean
+.PHONY: all setup rtl layout system test signoff check clean
 
 all: rtl
 
@@ -15,21 +15,39 @@ build/rtl/sm_cal.vvp: rtl/sm_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# LAYOUT
+layout: build/extracted/sm_array_merged.spice
+
+build/layout/sm_array.gds: layout/sm_array.tcl spice/sm_array.spice spice/sm_sac.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sm_array.tcl
+
+# The macro benches simulate Magic's extraction with its fingers merged back into the
+# schematic's multi-finger devices, which runs about seven times faster.
+build/extracted/sm_array_merged.spice: build/layout/sm_array.gds layout/merge_fingers.py
+	signoff extract signoff/sm_array.toml sm_array
+	$(PYTHON) layout/merge_fingers.py build/extracted/sm_array.spice $@
+
 # MAIN JOB
 system: rtl
 	signoff sim signoff/skymargin.toml system --corner tt
+
+# CROSSINGS
+# Outside CI: each block's shortest bench at the crossings of the specification's ranges.
+.PHONY: crossings
+crossings:
+	signoff run benches/crossings/crossings.toml
 
 # TESTS
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  signoff run $$config || exit 1; \
 	done
 
-check: setup rtl test signoff
+check: setup rtl layout test signoff
 
 clean:
 	rm -rf build

@@ -3,10 +3,16 @@ sm_bias start-up, output currents and compliance
 .include ../spice/sm_bias.spice
 
 * SUPPLY AND REFERENCE
-* VDD and the host reference ramp from zero over 10 us, so VDD reaches 90% at 9 us.
-VDD vdd 0 DC {vdd} PWL(0 0 10u {vdd})
+* VDD and the host reference ramp from zero over 10 us, so VDD reaches 90% at 9 us. The
+* sources carry no DC value, which the transient's operating point would take instead of
+* the ramp's start. The host's current leaves through a pMOS mirror on VDD, so IREF cannot
+* rise above the supply while the reference branch is still off.
+VDD vdd 0 PWL(0 0 10u {vdd})
 VSS vss 0 0
-IREF 0 iref DC 1u PWL(0 0 10u 1u)
+IHOST host 0 PWL(0 0 10u 1u)
+XHOSTD host host vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHOSTO hsense host vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VHS hsense iref 0
 RREF iref 0 100meg
 CREF iref 0 1p
 
@@ -36,11 +42,11 @@ XL8 vdd arr load
 
 * COMPLIANCE PIN
 * IB_TRIM is held by a source, at mid-supply in the transient and swept afterwards.
-VFORCE s9 0 DC 0.9 PWL(0 0 10u {vdd / 2})
+VFORCE s9 0 PWL(0 0 10u {vdd / 2})
 
 XDUT vdd vss iref s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 sm_bias
 
-.save v(vdd) v(iref) i(vdd) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vs8) i(vforce)
+.save v(vdd) v(iref) i(vdd) i(vhs) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vs8) i(vforce)
 
 .control
 tran 20n 40u
@@ -70,15 +76,21 @@ let startup_us = (last - 9u) * 1e6
 let ib_error_pct = worst * 100
 let iref_v = v(iref)[length(time) - 1]
 let supply = -i(vdd)
-let own_ua = (supply[length(time) - 1] - total - i(vforce)[length(time) - 1]) * 1e6
+* The host's mirror draws its 1 uA reference and IREF from VDD as well.
+let host = 1u + i(vhs)[length(time) - 1]
+let own_ua = (supply[length(time) - 1] - total - i(vforce)[length(time) - 1] - host) * 1e6
 echo "startup_us = $&startup_us"
 echo "ib_error_pct = $&ib_error_pct"
 echo "iref_v = $&iref_v"
 echo "own_ua = $&own_ua"
 
 * COMPLIANCE
-* The current into IB_TRIM is taken from 0.5 V to VDD - 0.2 V.
-let top = v(vdd)[length(time) - 1] - 0.2
+* The current into IB_TRIM is taken from 0.5 V to VDD - 0.2 V, with the supply and the host
+* reference held at their final values.
+let rail = v(vdd)[length(time) - 1]
+let top = rail - 0.2
+alter @vdd[pwl] = [ 0 $&rail 1u $&rail ]
+alter @ihost[pwl] = [ 0 1u 1u 1u ]
 dc vforce 0.5 $&top 0.01
 let sink = -i(vforce)
 let compliance_pct = (vecmax(abs(sink / 1u - 1))) * 100

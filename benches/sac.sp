@@ -15,7 +15,7 @@ while n < 11
   op
   let val = -i(vout)
   let ideal = 8*(n*0.1)*(n*0.1)/2*1e-6
-  let vs = @m.x1.xmh.msky130_fd_pr__nfet_01v8_lvt[id]
+  let vs = @m.x1.xmh.msky130_fd_pr__nfet_01v8_lvt[id] / 8
   echo "point $&n out $&val parabola $&ideal s $&vs"
   let n = n + 1
 end

@@ -15,7 +15,6 @@ SWEEP = "ac dec 10 1k 10g"
 # Each loop is cut at one node of one block: every MOSFET gate on that node moves to a
 # new node, and the Tian probe joins the two (a 0 V source and a current injection).
 BREAKS = {
-    "sm_sac": ["S"],
     "sm_input": ["LOOP", "DIFF"],
     "sm_wdac": ["SP", "SN"],
     "sm_bias": ["IREF"],
@@ -51,9 +50,7 @@ def unit_points():
 
 
 UNIT_POINTS = unit_points()
-LOOPS = [(f"sac_unit{u}", f"xdut.xarr.xu{u}", "S", f"xdut.xarr.xu{u}.s", UNIT_POINTS[u])
-         for u in range(4)]
-LOOPS += [
+LOOPS = [
     ("input_regulation", "xdut.xin0", "LOOP", "xdut.xin0.loop", PIXEL_POINTS),
     ("input_difference", "xdut.xin0", "DIFF", "xdut.xin0.diff", PIXEL_POINTS),
     ("wdac_positive", "xdut.xdac0", "SP", "xdut.xdac0.sp", CODE_POINTS),
@@ -64,6 +61,21 @@ LOOPS += [
 
 class BenchError(Exception):
     pass
+
+
+# S-AC UNIT LOOPS
+# The drawn array arrives as one flat subcircuit, where unit u's node S is xu<u>_s.
+def add_unit_loops(netlist):
+    flat = not re.search(r"^\.subckt\s+sm_sac\b", netlist, re.IGNORECASE | re.MULTILINE)
+    if flat:
+        BREAKS["sm_array"] = [f"xu{u}_s" for u in range(4)]
+        units = [(f"sac_unit{u}", "xdut.xarr", f"xu{u}_s", f"xdut.xarr.xu{u}_s", UNIT_POINTS[u])
+                 for u in range(4)]
+    else:
+        BREAKS["sm_sac"] = ["S"]
+        units = [(f"sac_unit{u}", f"xdut.xarr.xu{u}", "S", f"xdut.xarr.xu{u}.s", UNIT_POINTS[u])
+                 for u in range(4)]
+    LOOPS[:0] = units
 
 
 # NETLIST COPY WITH PROBES
@@ -110,12 +122,15 @@ def code_bits(code):
     return [(unsigned >> bit) & 1 for bit in range(4)]
 
 
-def deck(root, header, cells, vdd):
+def deck(root, header, cells, vdd, with_array):
     lines = [
         "skymargin loop gain by the Tian method",
         f".include {header}",
         f".include {cells}",
-        f".include {root}/spice/sm_array.spice",
+    ]
+    if not with_array:
+        lines.append(f".include {root}/spice/sm_array.spice")
+    lines += [
         f".include {root}/spice/skymargin.spice",
         "",
         "vdd VDD 0 {vdd}",
@@ -243,9 +258,12 @@ def main():
         return 1
 
     try:
+        text = netlist.read_text()
+        add_unit_loops(text)
+        with_array = re.search(r"^\.subckt\s+sm_array\b", text, re.IGNORECASE | re.MULTILINE)
         cells = folder / "cells_tian.spice"
-        cells.write_text(insert_probes(netlist.read_text()))
-        (folder / "stability.sp").write_text(deck(Path.cwd(), header, cells, vdd))
+        cells.write_text(insert_probes(text))
+        (folder / "stability.sp").write_text(deck(Path.cwd(), header, cells, vdd, bool(with_array)))
         run = subprocess.run(["ngspice", "-b", "stability.sp"], cwd=folder,
                              capture_output=True, text=True)
         (folder / "stability.log").write_text(run.stdout + run.stderr)

@@ -40,12 +40,22 @@ xdut VDD 0 IREF IN0 IN1 IN2 IN3 LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW 
 xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
+* Trapezoidal integration leaves the decoupling capacitors' currents ringing after the step
+* of IREF without decay, and the block currents then wander by 10%, so Gear's method is used.
+.options method=gear
+
 * BIAS CURRENT PROBES
 * The top has a single supply pin, so each bias current is read as the drain current of
 * the device that carries it: the ten output cascodes of sm_bias (one bias line a block),
 * the self-biased references inside sm_bias, sm_wdac, sm_input and sm_trim, the array's
-* unit bias sinks and each S-AC unit's C reference. The supply current is read as well.
+* unit bias sink and each S-AC unit's C reference. The supply current is read as well.
 .save i(vdd) v(VDD)
+.save @m.xdut.xcomp.xm5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcomp.xm6.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xcomp.xm7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcomp.xm8.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xcomp.xm9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcomp.xm10.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xcomp.xm11.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcomp.xm12.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xcomp.xm15.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcomp.xm16.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xcomp.xm19.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xbias.xc1.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xbias.xc2.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xbias.xc3.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -73,14 +83,7 @@ xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 + @m.xdut.xdac3.xpcs.msky130_fd_pr__nfet_01v8[id] @m.xdut.xin0.xdb.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xin1.xdb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xin2.xdb.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xin3.xdb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarr.xnb.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xns0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarr.xns1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xns2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarr.xns3.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xns4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarr.xns5.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xns6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarr.xns7.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xns8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarr.xns9.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xns10.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarr.xns11.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xns12.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarr.xns13.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xns14.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarr.xns15.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xarr.xns.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xarr.xu0.xncr.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xarr.xu1.xncr.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xarr.xu2.xncr.msky130_fd_pr__nfet_01v8[id]
@@ -122,6 +125,16 @@ foreach k 2 3 4 5 6 7 8 9 10
   end
 end
 
+* COMPARATOR IN THE REFERENCE
+* The whole macro's operating point needs gmin stepping, which drops any nodeset, and it
+* leaves the comparator's output latch at its midpoint with about 20 uA flowing. Held in
+* reset the comparator draws leakage alone, so its pMOS currents come off the reference.
+let latch_ua = 0
+foreach device xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12 xm15 xm16 xm19
+  let latch_ua = latch_ua + 1e6 * abs(@m.xdut.xcomp.{$device}.msky130_fd_pr__pfet_01v8[id])
+end
+let supply_final = i(vdd) + latch_ua * 1e-6
+
 foreach case 1 2
   if $case eq 1
     let start = 9u
@@ -131,7 +144,7 @@ foreach case 1 2
 
   * SUPPLY CURRENT
   let out = tran{$case}.i(vdd)
-  let final = i(vdd)
+  let final = supply_final
   let last = vecmax((abs(out / final - 1) gt 0.02) * tran{$case}.time)
   let worst = abs(out[length(out) - 1] / final - 1)
   set slowest = supply
@@ -150,7 +163,7 @@ foreach case 1 2
       let worst = error
     end
   end
-  foreach probe xbias.xmd0 xdac0.xcd xdac1.xcd xdac2.xcd xdac3.xcd xdac0.xpcs xdac1.xpcs xdac2.xpcs xdac3.xpcs xin0.xdb xin1.xdb xin2.xdb xin3.xdb xarr.xnb xarr.xns0 xarr.xns1 xarr.xns2 xarr.xns3 xarr.xns4 xarr.xns5 xarr.xns6 xarr.xns7 xarr.xns8 xarr.xns9 xarr.xns10 xarr.xns11 xarr.xns12 xarr.xns13 xarr.xns14 xarr.xns15 xarr.xu0.xncr xarr.xu1.xncr xarr.xu2.xncr xarr.xu3.xncr xarr.xu4.xncr xarr.xu5.xncr xarr.xu6.xncr xarr.xu7.xncr xarr.xu8.xncr xarr.xu9.xncr xarr.xu10.xncr xarr.xu11.xncr xarr.xu12.xncr xarr.xu13.xncr xarr.xu14.xncr xarr.xu15.xncr
+  foreach probe xbias.xmd0 xdac0.xcd xdac1.xcd xdac2.xcd xdac3.xcd xdac0.xpcs xdac1.xpcs xdac2.xpcs xdac3.xpcs xin0.xdb xin1.xdb xin2.xdb xin3.xdb xarr.xnb xarr.xns xarr.xu0.xncr xarr.xu1.xncr xarr.xu2.xncr xarr.xu3.xncr xarr.xu4.xncr xarr.xu5.xncr xarr.xu6.xncr xarr.xu7.xncr xarr.xu8.xncr xarr.xu9.xncr xarr.xu10.xncr xarr.xu11.xncr xarr.xu12.xncr xarr.xu13.xncr xarr.xu14.xncr xarr.xu15.xncr
     let out = tran{$case}.@m.xdut.{$probe}.msky130_fd_pr__nfet_01v8[id]
     let final = @m.xdut.{$probe}.msky130_fd_pr__nfet_01v8[id]
     let settle = vecmax((abs(out / final - 1) gt 0.02) * tran{$case}.time)
@@ -194,5 +207,6 @@ echo "time_us_iref = $iref_us"
 echo "end_error_pct_vdd = $vdd_error"
 echo "end_error_pct_iref = $iref_error"
 echo "bias_line_min_ua = $&bias_line_min_ua"
+echo "reference_latch_ua = $&latch_ua"
 .endc
 .end

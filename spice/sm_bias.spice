@@ -13,8 +13,8 @@ XMP2 NC PD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 
 XMD0 NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same current density as a W=1 L=1 diode at 1 uA
 
 * DECOUPLING
-XCG IREF VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ about 0.8 pF on the mirror gate line
-XCC NC VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ about 0.8 pF on the cascode line
+XCG IREF VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF, a larger one delays every output when IREF arrives last
+XCC NC VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF, charged by 0.5 uA within 0.5 us
 XCP VDD PD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF on the pMOS line
 CWG IREF VSS 10f $ wire load, gate line to ten outputs
 CWC NC VSS 10f $ wire load, cascode line to ten outputs

@@ -2,14 +2,14 @@
 
 * TAIL AND INPUT PAIR
 XM0 tail CLKC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small tail keeps the integration slow and the supply charge low
-XM1 dp INP tail VSS sky130_fd_pr__nfet_01v8 W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 12 um2 for 1.5 mV sigma of the pair
-XM2 dn INN tail VSS sky130_fd_pr__nfet_01v8 W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 12 um2 for 1.5 mV sigma of the pair
+XM1 dp INP tail VSS sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ channel charge sets most of the supply current, 10 um2 leaves room for the latch
+XM2 dn INN tail VSS sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ channel charge sets most of the supply current, 10 um2 leaves room for the latch
 
 * REGENERATIVE LATCH
-XM3 lp ln dp VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 so its offset stays small behind the pair gain
-XM4 ln lp dn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 so its offset stays small behind the pair gain
-XM5 lp ln VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the nMOS latch, 1 um for modest load
-XM6 ln lp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the nMOS latch, 1 um for modest load
+XM3 lp ln dp VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2, its mismatch reaches the input before regeneration
+XM4 ln lp dn VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2, its mismatch reaches the input before regeneration
+XM5 lp ln VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ acts after the nMOS pair has resolved, so it stays small
+XM6 ln lp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ acts after the nMOS pair has resolved, so it stays small
 
 * PRECHARGE
 XM7 lp CLKC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, 50 ns of reset is ample

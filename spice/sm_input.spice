@@ -80,10 +80,10 @@ XPZ10 DIFF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.
 XMZ SZ LOOP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=2.0 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit, k = 1/4 of the mirror
 XKZ DIFF VBC SZ VSS sky130_fd_pr__nfet_01v8_lvt W=1.6 L=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ cascode at the input cascode density
 XKN DIFF VBC DN VSS sky130_fd_pr__nfet_01v8_lvt W=1.6 L=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ cascode, holds the diode at the copy Vds
-XMN DN DIFF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=2.0 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ diode, same unit as the copies
-XMXN1 SXN1 DIFF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=2.0 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:1 copy of the difference
+XMN DN DIFF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, same unit as its copies, 4 um2 for 2% copy match
+XMXN1 SXN1 DIFF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy of the difference, its mismatch goes straight into the unit input
 XKXN1 XN1 VBC SXN1 VSS sky130_fd_pr__nfet_01v8_lvt W=1.6 L=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ cascode
-XMXN2 SXN2 DIFF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=2.0 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:1 copy of the difference
+XMXN2 SXN2 DIFF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy of the difference, its mismatch goes straight into the unit input
 XKXN2 XN2 VBC SXN2 VSS sky130_fd_pr__nfet_01v8_lvt W=1.6 L=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ cascode
 XPCXN1_0 XN1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cancels the standing units
 XPCXN1_1 XN1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cancels the standing units

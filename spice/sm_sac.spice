@@ -6,10 +6,10 @@
 XPB IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 125 nA reference, 8 unit fingers of 15.6 nA
 
 * INPUT COPIES
-XPA A A VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a up to 1 uA plus the standing sink, W=2 to keep A fast
-XPA1 NA1 A VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ spline 1 copy of a
-XPA2 NA2 A VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ spline 2 copy of a
-XPA3 NA3 A VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ spline 3 copy of a
+XPA A A VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a up to 1 uA plus the standing sink, L=4 because its error moves all three copies alike
+XPA1 NA1 A VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ spline 1 copy of a
+XPA2 NA2 A VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ spline 2 copy of a
+XPA3 NA3 A VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ spline 3 copy of a
 * A diode that carries nothing discharges hyperbolically and holds h up for microseconds,
 * so A keeps a 94 nA standing sink, taken off again in the input branches below.
 XNA A NC VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=4 nf=6 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 6 units of the C reference
@@ -25,12 +25,12 @@ XPR2 NR2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=26 L=2 nf=26 ad=7.54 as=7.54 pd=52
 XPR3 NR3 IB VDD VDD sky130_fd_pr__pfet_01v8 W=27 L=2 nf=27 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ r + O3 = 27 units
 
 * MARGIN LOOP
-XMA1 NA1 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks h, lvt for headroom at ss_cold
-XMA2 NA2 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA3 NA3 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR1 NR1 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR2 NR2 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR3 NR3 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1 NA1 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks h, lvt for headroom at ss_cold, L=3 for match within the S time budget
+XMA2 NA2 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA3 NA3 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR1 NR1 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR2 NR2 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR3 NR3 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDA1 NA1 NA1 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rectifier, short L for a fast turn-on
 XDA2 NA2 NA2 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDA3 NA3 NA3 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,23 +38,27 @@ XDR1 NR1 NR1 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58
 XDR2 NR2 NR2 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDR3 NR3 NR3 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* BRANCH CLAMPS
+* A rectified branch node would fall to VSS and couple a 1 V step into IB, NC and A through
+* the gate-drain capacitance of its sources, and NC and IB take about 600 ns to recover.
+* Each clamp holds its node about 0.7 V below VC, under the rectifier's turn-on.
+XCA1 VDD VC NA1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum gate on VC
+XCA2 VDD VC NA2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCA3 VDD VC NA3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCR1 VDD VC NR1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCR2 VDD VC NR2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCR3 VDD VC NR3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * HYPER-PARAMETER C
 XPC NC IB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 125 nA into the C reference
 XNCR NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ C reference diode, 8 unit fingers
 XNC S NC VSS VSS sky130_fd_pr__nfet_01v8 W=45 L=4 nf=45 ad=13.1 as=13.1 pd=90.6 ps=90.6 $ C = 45 units, 703 nA
 
-* AFFINE REMOVAL
-XMH P S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of h
-XPS P IB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=2 nf=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units, leaves about 110 nA standing in P and Y
-XPP P P VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries h - h(0) plus the standing current
-XPY Y P VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* OUTPUT COPY x8
-XNY Y Y VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=2 halves the gate load on Y against L=4
-XNO OC Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ gain 8, same finger as XNY
-* Most of the standing current is taken back below the cascode, so the loads see about
-* 8 x 30 nA of it while P and Y stay fast at the grid's corner points.
-XPT OC IB VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=2 nf=36 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 36 units, 8 x 70 nA
+* AFFINE REMOVAL AND OUTPUT COPY x8
+* The gain-8 copy hangs on S itself and the affine part is taken off below the cascode, so h
+* passes one matched copy on its way to OUT and no slow mirror node sits in the signal path.
+XMH OC S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=3 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 h, same finger as the branch sinks
+XPT OC IB VDD VDD sky130_fd_pr__pfet_01v8 W=84 L=2 nf=84 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 84 units, 8 h(0) less about 300 nA left standing
 XNK OUT VC OC VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output cascode, holds OC against a 0.6 V load swing
 
 * CASCODE BIAS
@@ -62,8 +66,4 @@ XPK VC IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=4 ad=1.16 as=1.16 pd=8.58 p
 XNK1 VC VC VK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two diodes put OC near 0.25 V above a saturated copy
 XNK2 VK VK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* WIRE LOADS
-CW1 S VSS 5f
-CW2 A VSS 5f
-CW3 OC VSS 3f
 .ends

@@ -68,9 +68,15 @@ XR9 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.
 
 * CASCODE BIAS
 * A unit diode under a cascode diode puts each unit at Vds = Vgs, the same as the reference.
-XPC NC IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 40 nA
-XCC NC NC NB VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the unit cascodes
-XCB NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as a DAC unit
+* As the S-AC units start they hold OUTP and OUTN near VSS for about 3 us, and the steering
+* tails kick the cascode line through the cascode gates. Four units feed a diode stack four
+* times as wide, at the units' own density, so the line recovers 1.7 us sooner than with one.
+XPC0 NC IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of four units, 160 nA
+XPC1 NC IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of four units, 160 nA
+XPC2 NC IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of four units, 160 nA
+XPC3 NC IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of four units, 160 nA
+XCC NC NC NB VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four unit cascodes wide
+XCB NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four DAC units wide
 XCAPG NG VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF, holds the unit gates during switching
 XCAPC NC VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF on the cascode line
 CWG NG VSS 5f $ wire load, gate line across 32 units

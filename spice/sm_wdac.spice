@@ -44,6 +44,19 @@ XREFC IB PC XR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=96 mult=96 ad=0.1
 XPCD PC PC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 1/38 at 3 u0, sets 0.2 V below IB
 XPCS PC CREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 u0 from the C reference
 
+* The diode holds PC through about 1 MOhm, so the wire load to VSS alone would move PC by
+* 8 mV against VDD at 1 MHz of supply ripple and modulate every unit's 0.2 V of drain voltage.
+XCPC VDD PC sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF, PC follows VDD
+
+* START-UP
+* Every current into PC's sink passes a PC-gated cascode, so a dead block holds PC high.
+* SUG rises while C carries nothing and XSU pulls PC down until the C reference conducts.
+XSUP SUG IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 u0 once biased, so the kick lasts until C reaches 2/3
+XSUN SUG CREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 u0 once C conducts, outpulls XSUP by half
+XSU PC SUG VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off below 0.1 V on its gate
+* CREF carries 1.2 pF of gate, so SUG also lifts it directly and the reference only trims it.
+XSC VDD SUG CREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower, off once SUG falls
+
 * STEERED OFFSETS
 XS01 T01 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 0, 1 u0 into branch 1
 XS02 T02 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 0, 1 u0 into branch 2
@@ -99,9 +112,9 @@ XBN3 AN3 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0
 XCN3 NN3 PC AN3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode
 
 * HYPER-PARAMETER C
-XCR CRA IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 u0, mirrored 1:3 to C = 9 u0
-XCRC CREF PC CRA VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=3 mult=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode
-XCD CREF CREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=16 for match and low DIBL against the sinks
+XCR CRA IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 9 u0, so CREF settles in 0.5 us after start-up
+XCRC CREF PC CRA VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=9 mult=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode
+XCD CREF CREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=16 for match and low DIBL against the sinks, 1:1 with C
 XCP SP CREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ C of the positive core, 9 u0
 XCN SN CREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ C of the negative core, 9 u0
 

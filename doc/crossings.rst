@@ -1,0 +1,141 @@
+Crossings
+=========
+
+The locked corners pair slow transistors with high resistors and capacitors at low supply and
+cold, and fast transistors with low passives at high supply and hot. The specification's
+ranges also allow the crossings between them, so we run each block's shortest bench once at
+four more corners. The configuration is ``benches/crossings/crossings.toml`` and the run is
+``make crossings`` (``signoff run benches/crossings/crossings.toml``), outside CI because the
+run takes about eleven minutes of wall time on two or three cores, most of it in the trim
+bench on the whole macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 8 8 8 12
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temp (C)
+     - res, cap
+     - Crosses
+   * - slow_cold
+     - ss
+     - 1.62
+     - -20
+     - high
+     - slow and cold
+   * - fast_hot_low
+     - ff
+     - 1.62
+     - 85
+     - low
+     - fast and hot at low supply
+   * - slow_passive_low
+     - ss
+     - 1.62
+     - -20
+     - low
+     - passives against transistors
+   * - fast_passive_high
+     - ff
+     - 1.98
+     - 85
+     - high
+     - passives against transistors
+
+The block benches run the blocks' own schematics with ideal bias sources, so the passive
+corners reach them only through their MIM capacitors and the comparator bench's source
+resistors.
+The trim bench runs the whole macro and so stands for sm_array and sm_trim, where the loads
+set both the full scale and the trim step.
+
+Results
+-------
+
+Run ``signoff run -j 2 benches/crossings/crossings.toml`` on the schematics of this landing
+took 656 s of wall time and ended in SIGNOFF PASS, with every row met at every crossing. The
+comparator row is the sigma of 20 fixed mismatch seeds at each corner, and every other
+figure is nominal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12
+
+   * - Row (limit)
+     - slow_cold
+     - fast_hot_low
+     - slow_passive_low
+     - fast_passive_high
+     - Bench
+   * - sm_bias start-up, us (at most 10)
+     - 1.00
+     - 0.93
+     - 0.99
+     - 0.99
+     - ``blk_bias``
+   * - sm_bias output error, % (at most 2)
+     - 0.58
+     - 0.27
+     - 0.58
+     - 0.11
+     - ``blk_bias``
+   * - sm_input highest IN, V (at most 0.6)
+     - 0.28
+     - 0.31
+     - 0.28
+     - 0.31
+     - ``blk_input``
+   * - sm_wdac level error, % of range (at most 0.5)
+     - 0.42
+     - 0.35
+     - 0.42
+     - 0.30
+     - ``wdac``
+   * - sm_sac output at a = 0, nA (at least 0)
+     - 278
+     - 237
+     - 278
+     - 242
+     - ``sac``
+   * - sm_sac least rise between points, nA (at least 0)
+     - 30.6
+     - 34.7
+     - 30.6
+     - 40.1
+     - ``sac``
+   * - sm_trim unit, nA (39 to 60)
+     - 43.73
+     - 44.11
+     - 43.73
+     - 44.32
+     - ``trim_unit``
+   * - sm_comp offset sigma, mV (at most 3)
+     - 1.96
+     - 2.15
+     - 1.95
+     - 2.83
+     - ``comparator``
+   * - Trim range, % of full scale (at least 15)
+     - 18.6
+     - 18.4
+     - 18.6
+     - 18.8
+     - ``trim``
+   * - Trim step, % of full scale (at most 1.5)
+     - 1.20
+     - 1.19
+     - 1.20
+     - 1.21
+     - ``trim``
+   * - Full scale, mV (reported)
+     - 319
+     - 264
+     - 239
+     - 346
+     - ``trim``
+
+No block stopped working at a crossing. The comparator at fast_passive_high has the least
+margin (2.83 mV against 3 mV), close to its 2.72 mV at ff_hot, which shares its supply and
+temperature. The full scale moves with the load resistors, from 239 mV to 346 mV, and the
+trim range and step, taken against each corner's own full scale, stay inside their rows.

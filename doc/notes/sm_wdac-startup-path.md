@@ -1,0 +1,57 @@
+# sm_wdac: start-up path for the PC line, and the start-up row
+
+## The dead state
+
+Every current that reaches PC's sink XPCS passes a PC-gated cascode (XCRC into the C reference), so a DAC whose PC sits high stays dead, with IB pulled to VSS by its sm_bias output and 0.27 nA in every branch. We added a start-up path to each DAC:
+
+- XSUP, a 2 u0 copy of IB, pulls SUG up. While the block is dead IB sits low and XSUP is strong.
+- XSU pulls PC down and XSC, a follower from VDD, lifts CREF while SUG is high.
+- XSUN, a 1:3 copy of the C reference, pulls SUG down once CREF carries 2/3 of its current. In operation it outpulls XSUP by half, SUG sits a few tens of millivolts above VSS and both start-up devices are off.
+
+The path costs 2 u0 (21 nA) a DAC.
+
+CREF carries 1.2 pF of gate. With the first path (XSUP at 1 u0, the C reference at 3 u0 mirrored 1:3 to C) the kick stopped at a third of CREF's current and CREF then crept in with a time constant of 1.2 us, so C was within 2% only 10.7 us after a late IREF at tt. The C reference now carries 9 u0 into a diode of three units that mirrors 1:1 to C, which by estimate cuts the time constant to about 0.3 us, for 6 u0 (62 nA) more a DAC. After this change the DAC no longer set the row's time at any corner.
+
+## The bench's reference
+
+Two faults of the `startup` bench hid the DAC's behaviour once it started:
+
+- The whole macro's operating point needs gmin stepping, which drops every nodeset, and leaves the comparator's NAND latch at its midpoint with 21.6 uA flowing at tt. The supply current was held against that reference, so it read 12% off even after a clean start. The comparator's pMOS currents are now taken off the reference (21.57 uA at tt, 1.10 uA at ss_cold, 0.04 uA at ff_hot), since in reset it draws leakage alone.
+- After IREF stepped on at 15 us, the currents of the decoupling capacitors rang under trapezoidal integration and the block currents wandered by 10% to the end of the run. The bench now integrates by Gear's method.
+
+## Figures before the array's shared bias line
+
+`signoff sim signoff/skymargin.toml startup --corner CORNER`, no mismatch:
+
+| Corner | VDD ramp (us) | IREF last (us) | Slowest current in the IREF case |
+|---|---|---|---|
+| tt | 5.75 | 10.04 | C reference of an sm_sac unit (xarr.xu1.xncr) |
+| ss_cold | 8.52 | 11.73 | C reference of an sm_sac unit (xarr.xu0.xncr) |
+| ff_hot | 3.48 | 8.70 | C reference of an sm_sac unit (xarr.xu1.xncr) |
+
+The sm_bias decoupling on IREF and on its cascode line went from 0.8 pF to 0.2 pF each, which brought every output of sm_bias up 0.3 us sooner after a late IREF.
+
+## Attempts on the row
+
+Each was run at tt with `signoff sim signoff/skymargin.toml startup --corner tt`, after the two bench faults above were mended.
+
+| Change | VDD ramp (us) | IREF last (us) | Slowest in the IREF case |
+|---|---|---|---|
+| Start-up path with XSUP at 1 u0 | 5.78 | 10.67 | CREF of DAC 0 |
+| XSUP at 2 u0 | 5.79 | 10.64 | CREF of DAC 0 |
+| C reference at 9 u0, 1:1 to C | 5.78 | 10.29 | C reference of an sm_sac unit |
+| sm_bias decoupling at 0.2 pF | 5.75 | 10.04 | C reference of an sm_sac unit |
+
+## Open
+
+The S-AC units' bias in sm_array moved to one shared line while this work went on, and the row now reads, with `signoff sim signoff/skymargin.toml startup --corner CORNER`:
+
+| Corner | VDD ramp (us) | IREF last (us) | Slowest |
+|---|---|---|---|
+| tt | 7.01 | 11.35 | C reference of sm_sac unit 0 (xarr.xu0.xncr) |
+| ss_cold | 9.20 | 12.52 | C reference of an sm_sac unit |
+| ff_hot | 4.92 | 10.16 | C reference of an sm_sac unit |
+
+A scratch copy of the bench that judges only the currents of sm_bias, sm_wdac and sm_trim gave 10.02 us at tt, 11.45 us at ss_cold and 8.50 us at ff_hot, all in the IREF-last case and all set by the trim's cascode bias (xtrim.xcb). Printing the nodes every 0.5 us at tt showed why. sm_trim is settled 4 us after IREF steps on, but from 6.5 us to 9.5 us after it the S-AC units start and hold OUTP between 0.05 V and 0.22 V. The trim's steering tails follow the outputs down and kick its cascode line, which then needs another 0.5 us. A run of the same kind showed unit 0's C reference NC at 25 mV until 6 us after IREF and at its final 0.50 V only 11 us after it, while IB_ARR and the array's NB line were settled 1.5 us after IREF. The units' shared bias line is pulled down by 2 uA for sixteen units' pMOS gates, 125 nA a unit, and each NC is then charged by 125 nA through XPC into about 260 um2 of gate, 180 um2 of it on XNC.
+
+Four units now feed the trim's cascode bias instead of one (120 nA more), which brought its recovery 1.7 us sooner. The row cannot be met from the blocks of this note alone. The next step lies in sm_sac or sm_array: a start-up path in each unit that lifts NC while it is low and turns off once NC conducts, in the way that XSUP, XSUN and XSC serve the DAC, and a look at why the starting units pull OUTP to VSS.
