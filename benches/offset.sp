@@ -128,14 +128,19 @@ meas tran vod_minus find vod at=$&tstop
 * DONE must be high before the residual is read, and the bench's codes must reach the pins.
 if (t_done lt settled) and (code_16 gt half) and (code_15 gt half)
   let full_scale = (vod_plus - vod_minus) / 2
-  let residual_pct = vod_residual / full_scale * 100
-  let pretrim_pct = (vod_15 + vod_16) / 2 / full_scale * 100
+  let residual_signed_pct = vod_residual / full_scale * 100
+  let pretrim_signed_pct = (vod_15 + vod_16) / 2 / full_scale * 100
+  let residual_pct = abs(residual_signed_pct)
+  let pretrim_pct = abs(pretrim_signed_pct)
   let msb_step_pct = (vod_15 - vod_16) / full_scale * 100
   let full_scale_mv = full_scale * 1000
   echo "trim_code = $&trim_code"
   echo "full_scale_mv = $&full_scale_mv"
+  * The rows bound the offset's size, so the signed values are printed beside it.
   echo "residual_pct = $&residual_pct"
+  echo "residual_signed_pct = $&residual_signed_pct"
   echo "pretrim_pct = $&pretrim_pct"
+  echo "pretrim_signed_pct = $&pretrim_signed_pct"
   echo "msb_step_pct = $&msb_step_pct"
 else
   echo "calibration did not finish before the residual window (DONE at $&t_done)"

@@ -82,24 +82,54 @@ xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 + @m.xdut.xdac1.xpcs.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac2.xpcs.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xdac3.xpcs.msky130_fd_pr__nfet_01v8[id] @m.xdut.xin0.xdb.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xin1.xdb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xin2.xdb.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xin3.xdb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarr.xnb.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xns.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xu0.xncr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xu1.xncr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xu2.xncr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xu3.xncr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xu4.xncr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xu5.xncr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xu6.xncr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xu7.xncr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xu8.xncr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xu9.xncr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xu10.xncr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xu11.xncr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xu12.xncr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xu13.xncr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xu14.xncr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarr.xu15.xncr.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xin3.xdb.msky130_fd_pr__nfet_01v8[id]
+
+
+* ARRAY BIAS REPLICAS
+* The drawn array is simulated from its flat extraction, whose devices keep no schematic
+* names, so its bias currents are read from replicas that copy the gate and drain voltages
+* of its reference diode, its unit bias sink and every unit's C reference diode.
+erep_nb REP_NB 0 xdut.xarr.nb 0 1
+erep_ibu REP_IBU 0 xdut.xarr.ibu 0 1
+xrep_nb REP_NB REP_NB 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrep_ns REP_IBU REP_NB 0 0 sky130_fd_pr__nfet_01v8 W=16 L=4 nf=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
+erep_nc0 REP_NC0 0 xdut.xarr.xu0_nc 0 1
+xrep_nc0 REP_NC0 REP_NC0 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+erep_nc1 REP_NC1 0 xdut.xarr.xu1_nc 0 1
+xrep_nc1 REP_NC1 REP_NC1 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+erep_nc2 REP_NC2 0 xdut.xarr.xu2_nc 0 1
+xrep_nc2 REP_NC2 REP_NC2 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+erep_nc3 REP_NC3 0 xdut.xarr.xu3_nc 0 1
+xrep_nc3 REP_NC3 REP_NC3 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+erep_nc4 REP_NC4 0 xdut.xarr.xu4_nc 0 1
+xrep_nc4 REP_NC4 REP_NC4 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+erep_nc5 REP_NC5 0 xdut.xarr.xu5_nc 0 1
+xrep_nc5 REP_NC5 REP_NC5 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+erep_nc6 REP_NC6 0 xdut.xarr.xu6_nc 0 1
+xrep_nc6 REP_NC6 REP_NC6 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+erep_nc7 REP_NC7 0 xdut.xarr.xu7_nc 0 1
+xrep_nc7 REP_NC7 REP_NC7 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+erep_nc8 REP_NC8 0 xdut.xarr.xu8_nc 0 1
+xrep_nc8 REP_NC8 REP_NC8 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+erep_nc9 REP_NC9 0 xdut.xarr.xu9_nc 0 1
+xrep_nc9 REP_NC9 REP_NC9 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+erep_nc10 REP_NC10 0 xdut.xarr.xu10_nc 0 1
+xrep_nc10 REP_NC10 REP_NC10 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+erep_nc11 REP_NC11 0 xdut.xarr.xu11_nc 0 1
+xrep_nc11 REP_NC11 REP_NC11 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+erep_nc12 REP_NC12 0 xdut.xarr.xu12_nc 0 1
+xrep_nc12 REP_NC12 REP_NC12 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+erep_nc13 REP_NC13 0 xdut.xarr.xu13_nc 0 1
+xrep_nc13 REP_NC13 REP_NC13 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+erep_nc14 REP_NC14 0 xdut.xarr.xu14_nc 0 1
+xrep_nc14 REP_NC14 REP_NC14 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+erep_nc15 REP_NC15 0 xdut.xarr.xu15_nc 0 1
+xrep_nc15 REP_NC15 REP_NC15 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+.save @m.xrep_nb.msky130_fd_pr__nfet_01v8[id] @m.xrep_ns.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc0.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc1.msky130_fd_pr__nfet_01v8[id]
++ @m.xrep_nc2.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc3.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc4.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc5.msky130_fd_pr__nfet_01v8[id]
++ @m.xrep_nc6.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc7.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc8.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc9.msky130_fd_pr__nfet_01v8[id]
++ @m.xrep_nc10.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc11.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc12.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc13.msky130_fd_pr__nfet_01v8[id]
++ @m.xrep_nc14.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc15.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set num_threads=1
@@ -163,9 +193,23 @@ foreach case 1 2
       let worst = error
     end
   end
-  foreach probe xbias.xmd0 xdac0.xcd xdac1.xcd xdac2.xcd xdac3.xcd xdac0.xpcs xdac1.xpcs xdac2.xpcs xdac3.xpcs xin0.xdb xin1.xdb xin2.xdb xin3.xdb xarr.xnb xarr.xns xarr.xu0.xncr xarr.xu1.xncr xarr.xu2.xncr xarr.xu3.xncr xarr.xu4.xncr xarr.xu5.xncr xarr.xu6.xncr xarr.xu7.xncr xarr.xu8.xncr xarr.xu9.xncr xarr.xu10.xncr xarr.xu11.xncr xarr.xu12.xncr xarr.xu13.xncr xarr.xu14.xncr xarr.xu15.xncr
+  foreach probe xbias.xmd0 xdac0.xcd xdac1.xcd xdac2.xcd xdac3.xcd xdac0.xpcs xdac1.xpcs xdac2.xpcs xdac3.xpcs xin0.xdb xin1.xdb xin2.xdb xin3.xdb
     let out = tran{$case}.@m.xdut.{$probe}.msky130_fd_pr__nfet_01v8[id]
     let final = @m.xdut.{$probe}.msky130_fd_pr__nfet_01v8[id]
+    let settle = vecmax((abs(out / final - 1) gt 0.02) * tran{$case}.time)
+    if settle gt last
+      let last = settle
+      set slowest = $probe
+    end
+    let error = abs(out[length(out) - 1] / final - 1)
+    if error gt worst
+      let worst = error
+    end
+  end
+
+  foreach probe xrep_nb xrep_ns xrep_nc0 xrep_nc1 xrep_nc2 xrep_nc3 xrep_nc4 xrep_nc5 xrep_nc6 xrep_nc7 xrep_nc8 xrep_nc9 xrep_nc10 xrep_nc11 xrep_nc12 xrep_nc13 xrep_nc14 xrep_nc15
+    let out = tran{$case}.@m.{$probe}.msky130_fd_pr__nfet_01v8[id]
+    let final = @m.{$probe}.msky130_fd_pr__nfet_01v8[id]
     let settle = vecmax((abs(out / final - 1) gt 0.02) * tran{$case}.time)
     if settle gt last
       let last = settle

@@ -113,7 +113,8 @@ Findings on the plan
        the end of the range.
      - serious
      - Bit k sinks from OUTP when set and from OUTN when clear.
-     - ``trim`` prints V_OD at codes 0 and 31 with their signs
+     - ``trim`` prints V_OD at codes 0 and 31 with their signs; the planted fault with the
+       MSB gates exchanged fails ``trim_step``
      - yes
    * - F14
      - With positive spline offsets only, no three-spline h keeps the common mode near the
@@ -139,24 +140,27 @@ Findings on the first block netlists
    * - L1
      - ``comparator`` offset sigma 3.90 mV at tt on 20 seeds against the 3 mV row.
      - serious
-     - Larger latch devices or more pair gain before regeneration, within 2 uA.
-     - ``comparator.offset_mv`` sigma at every corner
-     - yes (row open)
+     - Input pair W=5 L=2 and nMOS latch W=2 L=1, within the 2 uA average at tt
+       (doc/notes/sm_comp-offset-sizing.md).
+     - ``comparator.offset_mv`` sigma at every corner: 2.37 mV tt, 1.96 mV ss_cold,
+       2.72 mV ff_hot
+     - yes
    * - L2
      - ``m=`` on a kit FET leaves ``mult`` at 1, so a group gets one unit's mismatch.
      - serious
      - ``mult`` set equal to ``m`` on every kit FET group of ``sm_wdac``.
-     - ``wdac`` at tt after the fix; weight sweep on 20 seeds
-     - wdac: yes; 20 seeds: no
+     - ``wdac`` at tt on 20 seeds after the fix (recorded run, end-point INL at most 0.14
+       LSB); ``weights.level_error_lsb`` on the whole macro at every corner
+     - yes
    * - L3
      - The S-AC unit's output at a = 0 is 153 nA at tt but 12 nA at ss_cold, so its output
        copy nearly turns off at the grid's corners.
      - serious
-     - The standing source of the output copy cut to 6 units, so the copy keeps about 110 nA
-       (unit output at a = 0 now 182 nA at ss_cold), with most of it taken back below the
-       output cascode.
+     - The gain-8 copy hangs on S itself and the affine part is taken off below the output
+       cascode, so no mirror node in the signal path can starve. The unit's output at
+       a = 0 is 261 nA at tt, 278 nA at ss_cold and 242 nA at ff_hot.
      - ``sac`` at a = 0 at every corner; the settling edge at ss_cold
-     - yes (settling row open)
+     - yes (settling row open on the extracted array)
    * - L4
      - ``sm_wdac`` keeps every margin-propagation branch conducting, so its levels are linear
        and the compressive region is unused.
@@ -186,14 +190,14 @@ Cases from the second reading
      - serious
      - RST_N held 10 us after the later of VDD at 90% and IREF valid.
      - ``startup`` case with IREF last, timed from IREF
-     - yes
+     - yes (row open)
    * - C2
      - The grid uses weight bit 0 only in code 7, so a dead LSB passes every row.
      - serious
      - A transistor sweep of all 16 codes on each channel at 0 and 2 uA, limited to half a
        weight LSB per level.
-     - ``weights.level_error_lsb``
-     - no
+     - ``weights.level_error_lsb`` at every corner, 0.16 to 0.20 LSB
+     - yes
    * - C3
      - Phase margin taken at one input hides a regulated input loop whose gain-bandwidth
        grows with pixel current.
@@ -202,3 +206,23 @@ Cases from the second reading
        and weights of -8, 0 and +7 with the column's 1 pF.
      - ``stability.phase_margin_deg``
      - yes
+
+Planted faults
+--------------
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project.
+Both were caught in the whole sign-off runs of this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - trim_msb_swapped.patch
+     - The gates of the trim MSB pair exchanged, so bit 4 sinks from the wrong side.
+     - ``trim_step`` in signoff/skymargin.toml
+   * - layout_missing_via.patch
+     - The via1 from every source and drain strip to its track left out of the array script.
+     - LVS in signoff/sm_array.toml

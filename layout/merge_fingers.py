@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Merge the fingers of Magic's flat sm_array netlist back into multi-finger devices.
-
-Magic extracts every gate stripe as its own transistor, which makes the macro benches
-about seven times slower than the schematic. Fingers that share model, gate, bulk, length,
-finger width and the same two channel nets become one instance with the summed width and
-nf, as the schematic draws them. Junction areas and perimeters follow each finger's drain
-and source to the merged device's nets. Devices with every terminal on one net (the drawn
-dummies) are dropped. Every capacitor and resistor is kept as extracted.
-"""
 import re
 import sys
 
@@ -22,6 +13,10 @@ def number(text):
     return float(text)
 
 
+# Magic extracts every gate stripe as its own transistor. Fingers with the same model, gate,
+# bulk, length, finger width and channel nets become one device with the summed width and nf,
+# as the schematic draws them, and each finger's junction areas follow its drain and source.
+# Dummies (every terminal on one net) are dropped, and every capacitor and resistor is kept.
 def merge(lines):
     groups = {}
     order = []
