@@ -34,7 +34,7 @@ The weight DAC keeps every margin-propagation branch conducting, so its 16 level
 
 The array `sm_array` is drawn (doc/sm_array_layout.png, 414 by 636 um, clean in DRC and LVS in `signoff run signoff/sm_array.toml`). Every macro bench simulates its Magic extraction (capacitance only), with each drawn finger merged back into the schematic's multi-finger device by layout/merge_fingers.py, because the per-finger netlist runs about seven times slower. The merged and the per-finger netlists gave the same power (289.51 and 289.50 uW at tt) and settling within 2% (694.7 and 680.5 ns at ss_cold). The other blocks run from their schematics.
 
-Every figure below comes from one whole sign-off run, `signoff run -j 4 signoff/skymargin.toml`, on the commit that added the drawn array, except start-up, which was rerun with `signoff sim signoff/skymargin.toml startup --corner tt` after its probes were moved to replicas. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and mismatch rows use 20 fixed seeds at tt. Only SIGNOFF PASS is signed off, and this landing ends in SIGNOFF OPEN.
+Every figure below comes from one whole sign-off run, `signoff run -j 4 signoff/skymargin.toml`, on the commit that added the drawn array, and start-up from the CI run of the same landing, after its probes inside the array were moved to replica devices. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and mismatch rows use 20 fixed seeds at tt. Only SIGNOFF PASS is signed off, and this landing ends in SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Every figure below comes from one whole sign-off run, `signoff run -j 4 signoff/
 | Settling, `settling.time_ns` | ≤ 200 ns (stretch 100 ns at tt) | 572 ns | 695 ns | 475 ns | open |
 | Power, `power.total_uw` | ≤ 260 uW at tt | 289.5 uW | | | open |
 | Phase margin, `stability.phase_margin_deg` | ≥ 45 degrees | 54.0 to 56.6 over the corners | | | met |
-| Start-up, `startup.time_us` | ≤ 10 us | 12.3 us | | | open |
+| Start-up, `startup.time_us` | ≤ 10 us | 12.3 us | 14.1 us | 10.7 us | open |
 | Model agreement, logic bench, reset test, OpenROAD flow | | | | | not built |
 
 On the schematic of the array, settling reads 155, 176 and 137 ns, and every function and residual-offset point is met (doc/notes/sm_sac-bias-line-coupling.md, doc/notes/skymargin-offset-contributors.md). The drawn array adds about 70 fF to each margin-loop branch node, and the loop then settles in about 700 ns. Three attempts on the layout and the clamps are in doc/notes/sm_array-extracted-settling.md. Every open row stands in signoff/pending with its reason, and so do the parts not built yet.
