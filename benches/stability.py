@@ -63,11 +63,14 @@ class BenchError(Exception):
     pass
 
 
+def defines(netlist, cell):
+    return re.search(rf"^\.subckt\s+{cell}\b", netlist, re.IGNORECASE | re.MULTILINE) is not None
+
+
 # S-AC UNIT LOOPS
 # The drawn array arrives as one flat subcircuit, where unit u's node S is xu<u>_s.
 def add_unit_loops(netlist):
-    flat = not re.search(r"^\.subckt\s+sm_sac\b", netlist, re.IGNORECASE | re.MULTILINE)
-    if flat:
+    if not defines(netlist, "sm_sac"):
         BREAKS["sm_array"] = [f"xu{u}_s" for u in range(4)]
         units = [(f"sac_unit{u}", "xdut.xarr", f"xu{u}_s", f"xdut.xarr.xu{u}_s", UNIT_POINTS[u])
                  for u in range(4)]
@@ -260,10 +263,10 @@ def main():
     try:
         text = netlist.read_text()
         add_unit_loops(text)
-        with_array = re.search(r"^\.subckt\s+sm_array\b", text, re.IGNORECASE | re.MULTILINE)
         cells = folder / "cells_tian.spice"
         cells.write_text(insert_probes(text))
-        (folder / "stability.sp").write_text(deck(Path.cwd(), header, cells, vdd, bool(with_array)))
+        (folder / "stability.sp").write_text(
+            deck(Path.cwd(), header, cells, vdd, defines(text, "sm_array")))
         run = subprocess.run(["ngspice", "-b", "stability.sp"], cwd=folder,
                              capture_output=True, text=True)
         (folder / "stability.log").write_text(run.stdout + run.stderr)

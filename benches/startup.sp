@@ -47,8 +47,8 @@ xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * BIAS CURRENT PROBES
 * The top has a single supply pin, so each bias current is read as the drain current of
 * the device that carries it: the ten output cascodes of sm_bias (one bias line a block),
-* the self-biased references inside sm_bias, sm_wdac, sm_input and sm_trim, the array's
-* unit bias sink and each S-AC unit's C reference. The supply current is read as well.
+* the self-biased references inside sm_bias, sm_wdac, sm_input and sm_trim, and the array's
+* bias through the replicas below. The supply current is read as well.
 .save i(vdd) v(VDD)
 .save @m.xdut.xcomp.xm5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcomp.xm6.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcomp.xm7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcomp.xm8.msky130_fd_pr__pfet_01v8[id]
