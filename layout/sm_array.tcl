@@ -227,6 +227,22 @@ proc pack {elements order {lead {}}} {
     return $rows
 }
 
+# SHIELDING
+# The unit's reference and bias lines must not run beside a branch node of the margin loop.
+# A rectified branch swings by about 0.5 V, and on adjacent tracks the extracted array put
+# 7 fF from NR2 onto NC alone, which moved the C reference and held the output off its
+# final value for 500 ns. Wherever a channel or the spine field holds both rails, the quiet
+# nets are set between VDD and VSS, which shield them and add to their decoupling.
+set quiet {NC VC VK}
+proc shield {nets} {
+    global quiet
+    set calm [lmap net $nets {expr {$net in $quiet ? $net : [continue]}}]
+    if {![llength $calm] || "VDD" ni $nets || "VSS" ni $nets} { return $nets }
+    set others [lmap net $nets {expr {$net in $calm || $net in {VDD VSS} ? [continue] : $net}}]
+    set half [expr {([llength $others] + 1) / 2}]
+    return [concat [lrange $others 0 [expr {$half - 1}]] VDD $calm VSS [lrange $others $half end]]
+}
+
 # CELL BUILDER
 # Rows of devices alternate with routing channels. Each channel holds one metal2 track per
 # net: source and drain strips drop to it on metal1 from the row above, gates rise to it
@@ -247,6 +263,8 @@ proc build {cell rows ports side {heights {}}} {
             if {[lsearch $nets($above) [dict get $chunk g]] < 0} { lappend nets($above) [dict get $chunk g] }
         }
     }
+
+    for {set c 0} {$c <= $count} {incr c} { set nets($c) [shield $nets($c)] }
 
     # Device geometry and row heights
     set tap_height 82
@@ -368,6 +386,7 @@ proc build {cell rows ports side {heights {}}} {
             }
         }
     }
+    set spine_nets [shield $spine_nets]
     set x [expr {$right + 300}]
     set spine_x [dict create]
     foreach net $spine_nets {

@@ -41,13 +41,14 @@ XDR3 NR3 NR3 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58
 * BRANCH CLAMPS
 * A rectified branch node would fall to VSS and couple a 1 V step into IB, NC and A through
 * the gate-drain capacitance of its sources, and NC and IB take about 600 ns to recover.
-* Each clamp holds its node about 0.7 V below VC, under the rectifier's turn-on.
-XCA1 VDD VC NA1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum gate on VC
-XCA2 VDD VC NA2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCA3 VDD VC NA3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCR1 VDD VC NR1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCR2 VDD VC NR2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCR3 VDD VC NR3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Each clamp holds its node below VC, under the rectifier's turn-on. The clamps are lvt, so a
+* rectified node sits higher and swings less, which matters on the drawn array's wiring.
+XCA1 VDD VC NA1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum gate on VC
+XCA2 VDD VC NA2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCA3 VDD VC NA3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCR1 VDD VC NR1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCR2 VDD VC NR2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCR3 VDD VC NR3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * HYPER-PARAMETER C
 XPC NC IB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 125 nA into the C reference
