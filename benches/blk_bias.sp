@@ -55,7 +55,13 @@ tran 20n 40u
 let last = 0
 let worst = 0
 let total = 0
+* IB_ARR carries 1 uA and every other output 0.5 uA.
 foreach pin vs0 vs1 vs2 vs3 vs4 vs5 vs6 vs7 vs8 vforce
+  let nominal = 0.5u
+  strcmp array $pin vs8
+  if $array = 0
+    let nominal = 1u
+  end
   let out = i($pin)
   let final = out[length(out) - 1]
   let sign = final / abs(final)
@@ -66,7 +72,7 @@ foreach pin vs0 vs1 vs2 vs3 vs4 vs5 vs6 vs7 vs8 vforce
   if settle > last
     let last = settle
   end
-  let error = abs(final / 1u - 1)
+  let error = abs(final / nominal - 1)
   if error > worst
     let worst = error
   end
@@ -93,7 +99,7 @@ alter @vdd[pwl] = [ 0 $&rail 1u $&rail ]
 alter @ihost[pwl] = [ 0 1u 1u 1u ]
 dc vforce 0.5 $&top 0.01
 let sink = -i(vforce)
-let compliance_pct = (vecmax(abs(sink / 1u - 1))) * 100
+let compliance_pct = (vecmax(abs(sink / 0.5u - 1))) * 100
 echo "compliance_pct = $&compliance_pct"
 let low_ua = sink[0] * 1e6
 echo "low_ua = $&low_ua"

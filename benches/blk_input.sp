@@ -5,7 +5,7 @@ sm_input split, input resistance and pixel step
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
 VSS vss 0 0
-IB ib 0 1u
+IB ib 0 0.5u
 
 * COLUMN
 IPIX 0 in DC 0 AC 1 PWL(0 0 100n 0 101n 2u 600n 2u 601n 0)

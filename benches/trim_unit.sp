@@ -5,7 +5,7 @@ sm_trim levels over the 32 codes
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
 VSS vss 0 0
-IB ib 0 1u
+IB ib 0 0.5u
 
 * CODE SWEEP
 VINDEX index 0 0

@@ -5,7 +5,7 @@ sm_wdac levels over the 16 weight codes
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
 VSS vss 0 0
-IB ib 0 1u
+IB ib 0 0.5u
 
 * CODE SWEEP
 * The sweep source walks the offset-binary index u = code + 8, and the pins carry the two's

@@ -233,7 +233,7 @@ proc pack {elements order {lead {}}} {
 # 7 fF from NR2 onto NC alone, which moved the C reference and held the output off its
 # final value for 500 ns. Wherever a channel or the spine field holds both rails, the quiet
 # nets are set between VDD and VSS, which shield them and add to their decoupling.
-set quiet {NC VC VK}
+set quiet {NC VC VK VG}
 proc shield {nets} {
     global quiet
     set calm [lmap net $nets {expr {$net in $quiet ? $net : [continue]}}]

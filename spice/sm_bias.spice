@@ -6,40 +6,40 @@ XMR0 NR IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd
 XMC0 IREF NC NR VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same cascode as the outputs, so every mirror device sees the same Vds
 
 * CASCODE BIAS
-XMP0 PD IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the reference, 0.5 uA
+XMP0 PD IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger at twice the length, about 0.4 uA
 XMP1 PD PD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for low Vsg at ss_cold
-XMP2 NC PD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy, 0.5 uA into the cascode bias diode
+XMP2 NC PD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy into the cascode bias diode
 * The regular-Vt diode sits about 0.19 V above the lvt cascode Vgs at every corner, which sets the mirror Vds.
-XMD0 NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same current density as a W=1 L=1 diode at 1 uA
+XMD0 NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same current density as a W=1 L=1 diode at 1 uA
 
 * DECOUPLING
 XCG IREF VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF, a larger one delays every output when IREF arrives last
-XCC NC VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF, charged by 0.5 uA within 0.5 us
+XCC NC VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF, charged by 0.4 uA within 0.6 us
 XCP VDD PD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF on the pMOS line
 CWG IREF VSS 10f $ wire load, gate line to ten outputs
 CWC NC VSS 10f $ wire load, cascode line to ten outputs
 CWP PD VSS 2f $ wire load
 
 * OUTPUT MIRRORS
-XM1 N1 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with the reference
-XC1 IB_IN0 NC N1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, output down to 0.3 V
-XM2 N2 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with the reference
-XC2 IB_IN1 NC N2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, output down to 0.3 V
-XM3 N3 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with the reference
-XC3 IB_IN2 NC N3 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, output down to 0.3 V
-XM4 N4 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with the reference
-XC4 IB_IN3 NC N4 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, output down to 0.3 V
-XM5 N5 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with the reference
-XC5 IB_DAC0 NC N5 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, output down to 0.3 V
-XM6 N6 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with the reference
-XC6 IB_DAC1 NC N6 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, output down to 0.3 V
-XM7 N7 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with the reference
-XC7 IB_DAC2 NC N7 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, output down to 0.3 V
-XM8 N8 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with the reference
-XC8 IB_DAC3 NC N8 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, output down to 0.3 V
+XM1 N1 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the reference, 0.5 uA
+XC1 IB_IN0 NC N1 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode at the density of the full ones
+XM2 N2 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the reference, 0.5 uA
+XC2 IB_IN1 NC N2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode at the density of the full ones
+XM3 N3 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the reference, 0.5 uA
+XC3 IB_IN2 NC N3 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode at the density of the full ones
+XM4 N4 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the reference, 0.5 uA
+XC4 IB_IN3 NC N4 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode at the density of the full ones
+XM5 N5 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the reference, 0.5 uA
+XC5 IB_DAC0 NC N5 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode at the density of the full ones
+XM6 N6 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the reference, 0.5 uA
+XC6 IB_DAC1 NC N6 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode at the density of the full ones
+XM7 N7 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the reference, 0.5 uA
+XC7 IB_DAC2 NC N7 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode at the density of the full ones
+XM8 N8 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the reference, 0.5 uA
+XC8 IB_DAC3 NC N8 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode at the density of the full ones
 XM9 N9 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with the reference
 XC9 IB_ARR NC N9 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, output down to 0.3 V
-XM10 N10 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with the reference
-XC10 IB_TRIM NC N10 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, output down to 0.3 V
+XM10 N10 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the reference, 0.5 uA
+XC10 IB_TRIM NC N10 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode at the density of the full ones
 
 .ends sm_bias

@@ -1,16 +1,11 @@
 .subckt sm_input VDD VSS IN IB XP1 XP2 XN1 XN2
 
 * IB DIODE
-XPD0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of 10 at 0.1 uA, L=4 for low CLM
-XPD1 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of 10 at 0.1 uA, L=4 for low CLM
-XPD2 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of 10 at 0.1 uA, L=4 for low CLM
-XPD3 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of 10 at 0.1 uA, L=4 for low CLM
-XPD4 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of 10 at 0.1 uA, L=4 for low CLM
-XPD5 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of 10 at 0.1 uA, L=4 for low CLM
-XPD6 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of 10 at 0.1 uA, L=4 for low CLM
-XPD7 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of 10 at 0.1 uA, L=4 for low CLM
-XPD8 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of 10 at 0.1 uA, L=4 for low CLM
-XPD9 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of 10 at 0.1 uA, L=4 for low CLM
+XPD0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of 5 at 0.1 uA, L=4 for low CLM
+XPD1 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of 5 at 0.1 uA, L=4 for low CLM
+XPD2 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of 5 at 0.1 uA, L=4 for low CLM
+XPD3 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of 5 at 0.1 uA, L=4 for low CLM
+XPD4 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of 5 at 0.1 uA, L=4 for low CLM
 
 * CASCODE BIAS
 * A long regular-Vt diode sits about 0.3 V above the lvt cascodes, which sets V(IN) and the copy Vds.

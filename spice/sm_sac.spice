@@ -41,14 +41,24 @@ XDR3 NR3 NR3 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58
 * BRANCH CLAMPS
 * A rectified branch node would fall to VSS and couple a 1 V step into IB, NC and A through
 * the gate-drain capacitance of its sources, and NC and IB take about 600 ns to recover.
-* Each clamp holds its node below VC, under the rectifier's turn-on. The clamps are lvt, so a
-* rectified node sits higher and swings less, which matters on the drawn array's wiring.
-XCA1 VDD VC NA1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum gate on VC
-XCA2 VDD VC NA2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCA3 VDD VC NA3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCR1 VDD VC NR1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCR2 VDD VC NR2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCR3 VDD VC NR3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Each clamp holds its node a little under the rectifier's turn-on. On the drawn array every
+* branch node carries about 70 fF of wiring, so the clamp level sets how much charge a branch
+* must move when it turns on or off.
+XCA1 VDD VG NA1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum gate on VG
+XCA2 VDD VG NA2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCA3 VDD VG NA3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCR1 VDD VG NR1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCR2 VDD VG NR2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCR3 VDD VG NR3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* CLAMP GATE
+* VG is a clamp and a rectifier stacked on S, each eight fingers wide for a quarter unit a
+* finger, so a clamp that carries its branch's deficit holds the node just under the
+* rectifier's turn-on at every corner and every h. The stack's two units lower C by about 4%,
+* alike in every unit.
+XPG VG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, so VG charges and follows S quickly
+XGC VG VG NG VSS sky130_fd_pr__nfet_01v8_lvt W=3.36 L=0.5 nf=8 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ copy of a clamp
+XGD NG NG S VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of a rectifier
 
 * HYPER-PARAMETER C
 XPC NC IB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 125 nA into the C reference

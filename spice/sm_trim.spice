@@ -15,46 +15,37 @@ XIDONEP DONEN DONE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 
 XIDONEN DONEN DONE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
 
 * IB DIODE
-* The trim unit I_T is 11/25 of IB over 10 reference units. Change the count of
-* XPR copies below to scale I_T (12 copies give 48 nA).
-XPD0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD1 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD2 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD3 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD4 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD5 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD6 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD7 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD8 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD9 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD10 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD11 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD12 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD13 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD14 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD15 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD16 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD17 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD18 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD19 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD20 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD21 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD22 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD23 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
-XPD24 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 25 at 40 nA, L=2 for matching
+* The trim unit I_T is 13.5/12.5 of IB over 10 reference units, about 54 nA, so the range
+* covers an offset before trim of 20% of full scale. Each XPR copy below adds 4 nA to I_T.
+XPD0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 12.5 at 40 nA, L=2 for matching
+XPD1 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 12.5 at 40 nA, L=2 for matching
+XPD2 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 12.5 at 40 nA, L=2 for matching
+XPD3 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 12.5 at 40 nA, L=2 for matching
+XPD4 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 12.5 at 40 nA, L=2 for matching
+XPD5 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 12.5 at 40 nA, L=2 for matching
+XPD6 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 12.5 at 40 nA, L=2 for matching
+XPD7 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 12.5 at 40 nA, L=2 for matching
+XPD8 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 12.5 at 40 nA, L=2 for matching
+XPD9 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 12.5 at 40 nA, L=2 for matching
+XPD10 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 12.5 at 40 nA, L=2 for matching
+XPD11 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 12.5 at 40 nA, L=2 for matching
+XPD12 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit, so IB of 0.5 uA keeps 40 nA a unit
 
 * REFERENCE
-XPR0 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 of 25 units, 0.44 uA into the reference
-XPR1 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 of 25 units, 0.44 uA into the reference
-XPR2 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 of 25 units, 0.44 uA into the reference
-XPR3 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 of 25 units, 0.44 uA into the reference
-XPR4 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 of 25 units, 0.44 uA into the reference
-XPR5 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 of 25 units, 0.44 uA into the reference
-XPR6 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 of 25 units, 0.44 uA into the reference
-XPR7 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 of 25 units, 0.44 uA into the reference
-XPR8 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 of 25 units, 0.44 uA into the reference
-XPR9 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 of 25 units, 0.44 uA into the reference
-XPR10 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 of 25 units, 0.44 uA into the reference
+XPR0 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 13.5 of 12.5 units, 0.54 uA into the reference
+XPR1 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 13.5 of 12.5 units, 0.54 uA into the reference
+XPR2 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 13.5 of 12.5 units, 0.54 uA into the reference
+XPR3 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 13.5 of 12.5 units, 0.54 uA into the reference
+XPR4 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 13.5 of 12.5 units, 0.54 uA into the reference
+XPR5 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 13.5 of 12.5 units, 0.54 uA into the reference
+XPR6 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 13.5 of 12.5 units, 0.54 uA into the reference
+XPR7 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 13.5 of 12.5 units, 0.54 uA into the reference
+XPR8 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 13.5 of 12.5 units, 0.54 uA into the reference
+XPR9 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 13.5 of 12.5 units, 0.54 uA into the reference
+XPR10 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 13.5 of 12.5 units, 0.54 uA into the reference
+XPR11 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 13.5 of 12.5 units, 0.54 uA into the reference
+XPR12 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 13.5 of 12.5 units, 0.54 uA into the reference
+XPR13 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit
 XR0 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as a DAC unit, 10 units share 0.44 uA
 XR1 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as a DAC unit, 10 units share 0.44 uA
 XR2 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as a DAC unit, 10 units share 0.44 uA
@@ -83,69 +74,69 @@ CWG NG VSS 5f $ wire load, gate line across 32 units
 CWC NC VSS 5f $ wire load, cascode line across 32 units
 
 * UNIT SINKS
-XU0_0 A0 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU0_0 A0 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK0_0 TAIL0 NC A0 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU1_0 A1 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU1_0 A1 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK1_0 TAIL1 NC A1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU1_1 A2 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU1_1 A2 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK1_1 TAIL1 NC A2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU2_0 A3 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU2_0 A3 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK2_0 TAIL2 NC A3 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU2_1 A4 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU2_1 A4 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK2_1 TAIL2 NC A4 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU2_2 A5 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU2_2 A5 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK2_2 TAIL2 NC A5 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU2_3 A6 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU2_3 A6 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK2_3 TAIL2 NC A6 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU3_0 A7 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU3_0 A7 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK3_0 TAIL3 NC A7 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU3_1 A8 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU3_1 A8 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK3_1 TAIL3 NC A8 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU3_2 A9 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU3_2 A9 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK3_2 TAIL3 NC A9 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU3_3 A10 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU3_3 A10 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK3_3 TAIL3 NC A10 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU3_4 A11 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU3_4 A11 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK3_4 TAIL3 NC A11 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU3_5 A12 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU3_5 A12 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK3_5 TAIL3 NC A12 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU3_6 A13 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU3_6 A13 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK3_6 TAIL3 NC A13 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU3_7 A14 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU3_7 A14 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK3_7 TAIL3 NC A14 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU4_0 A15 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU4_0 A15 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK4_0 TAIL4 NC A15 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU4_1 A16 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU4_1 A16 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK4_1 TAIL4 NC A16 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU4_2 A17 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU4_2 A17 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK4_2 TAIL4 NC A17 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU4_3 A18 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU4_3 A18 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK4_3 TAIL4 NC A18 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU4_4 A19 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU4_4 A19 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK4_4 TAIL4 NC A19 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU4_5 A20 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU4_5 A20 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK4_5 TAIL4 NC A20 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU4_6 A21 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU4_6 A21 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK4_6 TAIL4 NC A21 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU4_7 A22 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU4_7 A22 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK4_7 TAIL4 NC A22 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU4_8 A23 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU4_8 A23 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK4_8 TAIL4 NC A23 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU4_9 A24 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU4_9 A24 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK4_9 TAIL4 NC A24 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU4_10 A25 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU4_10 A25 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK4_10 TAIL4 NC A25 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU4_11 A26 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU4_11 A26 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK4_11 TAIL4 NC A26 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU4_12 A27 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU4_12 A27 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK4_12 TAIL4 NC A27 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU4_13 A28 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU4_13 A28 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK4_13 TAIL4 NC A28 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU4_14 A29 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU4_14 A29 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK4_14 TAIL4 NC A29 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XU4_15 A30 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XU4_15 A30 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XK4_15 TAIL4 NC A30 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
-XUD A31 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 44 nA
+XUD A31 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
 XKD TAILD NC A31 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
 
 * STEERING PAIRS

@@ -35,8 +35,8 @@ XDN3P GN3 B3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1
 XDN3N GN3 B3 PC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pulls to PC only
 
 * REFERENCE
-XREF XR IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 96 units for u0 = 10.4 nA, W*L for 4% unit match
-XREFC IB PC XR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=96 mult=96 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, same density as every switch
+XREF XR IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 48 units at 0.5 uA for u0 = 10.4 nA, W*L for 4% unit match
+XREFC IB PC XR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=48 mult=48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, same density as every switch
 
 * CASCODE GATE PC
 * A long, narrow diode runs at over ten times the reference's inversion level, which puts PC

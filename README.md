@@ -23,7 +23,7 @@ The computation is shape-based analog computing (S-AC). Each S-AC unit solves th
 | `sm_wdac` | spice/sm_wdac.spice | weight DAC in margin-propagation form, `W+` and `W-` from 0 to 0.5 uA |
 | `sm_sac` | spice/sm_sac.spice | S-AC unit with three splines, affine part removed, output gain 8 |
 | `sm_array` | spice/sm_array.spice, layout/sm_array.tcl | 16 units in common centroid with dummies, and the two interdigitated 39 kOhm loads |
-| `sm_trim` | spice/sm_trim.spice | 5-bit trim DAC, 44 nA unit, half-step unit while DONE is low |
+| `sm_trim` | spice/sm_trim.spice | 5-bit trim DAC, 54 nA unit, half-step unit while DONE is low |
 | `sm_comp` | spice/sm_comp.spice | StrongARM comparator with NAND SR latch |
 | `skymargin` | spice/skymargin.spice | transistor top: every block, the comparator clock gate and the kit buffers at the logic pins |
 | `sm_cal` | rtl/sm_cal.sv | successive-approximation controller, DONE 13 cycles after reset release |
@@ -34,28 +34,28 @@ The weight DAC keeps every margin-propagation branch conducting, so its 16 level
 
 The array `sm_array` is drawn (doc/sm_array_layout.png, 414 by 636 um, clean in DRC and LVS in `signoff run signoff/sm_array.toml`). Every macro bench simulates its Magic extraction (capacitance only), with each drawn finger merged back into the schematic's multi-finger device by layout/merge_fingers.py, because the per-finger netlist runs about seven times slower. The merged and the per-finger netlists gave the same power (289.51 and 289.50 uW at tt) and settling within 2% (694.7 and 680.5 ns at ss_cold). The other blocks run from their schematics.
 
-Every figure below comes from one whole sign-off run, `signoff run -j 4 signoff/skymargin.toml`, on the commit that added the drawn array, and start-up from the CI run of the same landing, after its probes inside the array were moved to replica devices. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and mismatch rows use 20 fixed seeds at tt. Only SIGNOFF PASS is signed off, and this landing ends in SIGNOFF OPEN.
+Every figure below comes from one whole sign-off run, `signoff run -j 8 signoff/skymargin.toml`, on the design that added the clamp gate VG and halved the bias lines, except the trim and residual-offset rows, which come from `signoff sim signoff/skymargin.toml trim` and `signoff sim signoff/skymargin.toml offset --corner tt --samples 20` after the trim unit was raised to 54 nA. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and mismatch rows use 20 fixed seeds at tt. Only SIGNOFF PASS is signed off, and this landing ends in SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Function, `system.mac_error_pct` | ≤ 6% | 5.71% | 8.13% | 4.35% | open at ss_cold |
+| Function, `system.mac_error_pct` | ≤ 6% | 1.90% | 4.46% | 1.66% | met |
 | Calibration, `system.cal_cycles` | ≤ 40 | 14 | 14 | 14 | met |
-| MAC error on the 81-point grid, `mac.error_pct` | ≤ 6% (stretch 4% at tt) | 1.39% | 1.55% | 1.57% | met |
-| Full scale, `mac.full_scale_mv` | 270 to 330 mV at tt | 298.2 mV | | | met |
-| Trim range, `trim.range_pct` | ≥ 15% | 18.3% to 18.9% over the corners | | | met |
-| Trim step, `trim.max_step_pct` | ≤ 1.5% | 1.18% to 1.22% over the corners | | | met |
-| Residual offset, `offset.residual_pct`, 20 seeds | ≤ 3% | 19 seeds within 1.53%, one at 3.14% | | | open |
-| Offset before trim, `offset.pretrim_pct`, 20 seeds | ≤ 15% (stretch) | -8.1% to 13.6% | | | met |
+| MAC error on the 81-point grid, `mac.error_pct` | ≤ 6% (stretch 4% at tt) | 0.84% | 1.26% | 1.05% | met |
+| Full scale, `mac.full_scale_mv` | 270 to 330 mV at tt | 309.0 mV | | | met |
+| Trim range, `trim.range_pct` | ≥ 15% | 21.5% | 22.1% | 22.1% | met |
+| Trim step, `trim.max_step_pct` | ≤ 1.5% | 1.39% | 1.43% | 1.43% | met |
+| Residual offset, `offset.residual_pct`, 20 seeds | ≤ 3% | worst 2.43% (sample 16, at code 31) | | | met |
+| Offset before trim, `offset.pretrim_pct`, 20 seeds | ≤ 15% (stretch) | -14.8% to 19.7% | | | missed (stretch) |
 | Comparator offset sigma, 20 seeds | ≤ 3 mV | 2.37 mV | | | met |
-| Weight levels, `weights.level_error_lsb` | ≤ 0.5 LSB | 0.157 to 0.200 over the corners | | | met |
-| Supply ripple, `ripple.output_pct` | ≤ 0.5% | 1.86% | 3.19% | 1.88% | open |
-| Settling, `settling.time_ns` | ≤ 200 ns (stretch 100 ns at tt) | 572 ns | 695 ns | 475 ns | open |
-| Power, `power.total_uw` | ≤ 260 uW at tt | 289.5 uW | | | open |
-| Phase margin, `stability.phase_margin_deg` | ≥ 45 degrees | 54.0 to 56.6 over the corners | | | met |
-| Start-up, `startup.time_us` | ≤ 10 us | 12.3 us | 14.1 us | 10.7 us | open |
+| Weight levels, `weights.level_error_lsb` | ≤ 0.5 LSB | 0.097 | 0.104 | 0.101 | met |
+| Supply ripple, `ripple.output_pct` | ≤ 0.5% | 2.17% | 3.48% | 1.96% | open |
+| Settling, `settling.time_ns` | ≤ 200 ns (stretch 100 ns at tt) | 205 ns | 209 ns | 179 ns | open |
+| Power, `power.total_uw` | ≤ 260 uW at tt | 284.4 uW | | | open |
+| Phase margin, `stability.phase_margin_deg` | ≥ 45 degrees | 55.0 | 54.1 | 56.6 | met |
+| Start-up, `startup.time_us` | ≤ 10 us | 12.3 us | 14.0 us | 10.6 us | open |
 | Model agreement, logic bench, reset test, OpenROAD flow | | | | | not built |
 
-On the schematic of the array, settling reads 155, 176 and 137 ns, and every function and residual-offset point is met (doc/notes/sm_sac-bias-line-coupling.md, doc/notes/skymargin-offset-contributors.md). The drawn array adds about 70 fF to each margin-loop branch node, and the loop then settles in about 700 ns. Three attempts on the layout and the clamps are in doc/notes/sm_array-extracted-settling.md. Every open row stands in signoff/pending with its reason, and so do the parts not built yet.
+Each unit's branch clamps take their gate from a line of their own, VG, a clamp and a rectifier stacked on S, so an idle branch node waits just under its turn-on. With it the drawn array settles in 179 to 209 ns, where the first drawn array took 475 to 695 ns because of about 70 fF of wiring on each margin-loop branch node (doc/notes/sm_array-extracted-settling.md). The settling, ripple, power and start-up rows stay open, each with three or more recorded attempts in doc/notes/ (sm_array-extracted-settling.md, ripple-supply-paths.md, power-budget.md, sm_wdac-startup-path.md). Every open row stands in signoff/pending with its reason, and so do the parts not built yet.
 
 The crossings of the corners (slow and cold, fast and hot at low supply, and passives against transistors) run outside CI with `make crossings`, and their table is in doc/crossings.rst.
 

@@ -42,21 +42,44 @@ With every branch node capacitor removed the array still reads 207 ns, so layout
 
 ## Attempts
 
-Each attempt was drawn with `make layout`, checked with `signoff run signoff/sm_array.toml` and simulated with `signoff sim signoff/skymargin.toml settling --corner CORNER`.
+Each attempt was drawn with `make layout`, checked with `signoff run signoff/sm_array.toml` and simulated with `signoff sim signoff/skymargin.toml settling --corner CORNER`. Attempts 4 to 7 each add a clamp gate line VG to attempt 2 (below), and every one of them passes the sm_array sign-off.
 
 | Attempt | Change | sm_array sign-off | Settling |
 |---|---|---|---|
 | 1 | NC, VC and VK set between a VDD and a VSS track in every channel and in the spine field that holds both rails (NC to NR2 falls from 6.6 fF to under 0.7 fF) | PASS | 508 ns ss_cold |
-| 2 | attempt 1 with the branch clamps XCA1 to XCR3 as `nfet_01v8_lvt`, whose lower threshold holds a rectified node higher and cuts its swing | PASS | 461 ns ss_cold, 400 ns tt |
+| 2 | attempt 1 with the branch clamps XCA1 to XCR3 as `nfet_01v8_lvt`, whose lower threshold holds a rectified node higher and cuts its swing | PASS | 461 ns ss_cold, 400 ns tt, 352 ns ff_hot |
 | 3 | attempt 2 with a 1.5 um track and spine pitch instead of 1 um (area 3.61e5 um2 against 2.63e5 um2) | PASS | 467 ns ss_cold |
+| 4 | VG from a 0.25 unit source (W=1 L=8) through a single clamp copy and rectifier copy | PASS, 2.85e5 um2 | 204 ns ss_cold, 253 ns tt |
+| 5 | VG from one unit through copies four fingers wide | PASS, 2.89e5 um2 | 207 ns ss_cold, 197 ns tt, 252 ns ff_hot |
+| 6 | VG from two units through copies eight fingers wide | PASS, 2.85e5 um2 | 210 ns ss_cold, 205 ns tt, 178 ns ff_hot |
+| 7 | VG from one unit through a single clamp copy and rectifier copy | PASS, 2.89e5 um2 | 206 ns ss_cold, 231 ns tt, 196 ns ff_hot |
 
-No attempt met the row. Attempt 2 is kept, because it costs no area and halves the tail: drawn from it, the array passes `signoff run signoff/sm_array.toml`, and `signoff sim signoff/skymargin.toml BENCH --corner tt` reads settling 400.2 ns, `mac.error_pct` 1.22% and power 289.9 uW at tt.
+## Clamp gate
+
+Attempt 2 clamps every idle branch node from VC, the cascode bias, and an idle node then sits 0.35 V (tt) to 0.47 V (ss_cold) under its working point. VG is made in each unit as a stack on S of one copy of a clamp and one copy of a rectifier, fed from IB. A clamp that carries its branch's deficit then holds the node just under the rectifier's turn-on, and the level follows S and the corner. On one unit at DC (scratch deck of `sm_sac` alone with 125 nA on IB, a from 0 to 1 uA), attempt 6 raised the idle level by 0.1 to 0.2 V at tt and ss_cold and by up to 0.11 V at ff_hot. The stack's current lowers C by about 4%, which moves the unit's output by a constant (77 nA at tt) and its slope by under 1%.
+
+In attempts 4 to 6 the copies run at a quarter unit a finger, so that by our estimate an idle branch leaks well under 1 nA through its rectifier into S. Attempt 7 runs them at a whole unit a finger, which holds an idle node about 0.09 V higher at tt and ff_hot. At ss_cold the stack reaches the supply and the idle level is set by VDD, which is why all four attempts read between 204 and 210 ns there. At tt and ff_hot the figures spread more. We take the current of the stack to set how fast VG follows S after a step (a quarter unit in attempt 4, two units in attempt 6), and the denser copies of attempt 7 to let idle nodes leak into S at tt, but neither was probed node by node. Two units at a quarter unit a finger (attempt 6) gave the lowest worst case.
+
+Attempt 2 with attempt 6 on top is kept. It costs two units (31 nA) in every unit and 8% of array area (2.85e5 um2), and it leaves the row missed by 10 ns at ss_cold and 5 ns at tt. Each figure below is from `signoff sim signoff/skymargin.toml BENCH --corner CORNER` on the kept design, and the offset row from `--samples 20 -j 2` at tt.
+
+| Figure | Attempt 2 | Kept |
+|---|---|---|
+| `settling.time_ns` | 400 ns tt, 461 ns ss_cold, 352 ns ff_hot | 205 ns tt, 210 ns ss_cold, 178 ns ff_hot |
+| `system.mac_error_pct` (function) | 3.63% tt, 6.17% ss_cold, 2.29% ff_hot | 1.80% tt, 4.07% ss_cold, 1.59% ff_hot |
+| `offset.residual_pct`, worst of 20 | 1.76% | 7.19% (sample 14, 24.8% before trim) |
+| `mac.error_pct` at ss_cold | 1.32% | 1.06% |
+| `mac.error_pct` and `mac.full_scale_mv` at tt | | 0.84%, 309.4 mV |
+| `stability.phase_margin_deg` at tt | | 54.98 degrees |
+| `weights.level_error_lsb` at tt | | 0.097 LSB |
+| `trim.range_pct` and `trim.max_step_pct` at tt | | 17.6%, 1.14% |
+| `power.total_uw` at tt | 289.9 uW | 293.5 uW |
+| `startup.time_us` at ss_cold | 14.1 us | 14.1 us |
+
+The missed residual seed lies beyond the trim range before trim, and the note on function and residual offset on the extracted array discusses it with the power cost.
 
 ## Next step
 
-The margin loop must tolerate about 20 fF more on every branch node. Wider spacing no longer helps (attempt 3), and most of what is left is capacitance to the rails, which spacing does not remove. Two paths remain:
+The row is now missed by 5% at ss_cold and tt. At ss_cold the clamp level is held down by the supply, since an nMOS follower from VDD cannot hold an idle node higher than VDD less its own gate drive. Two paths remain:
 
-- A smaller branch swing, with a clamp gate line of its own set closer to the branch working point at every corner, so that the coupled charge and the charge that the branch current must supply both fall.
-- More current in the branch sources, which speeds every branch node but adds to `power`. That bench read 289.7 uW at tt against its 260 uW row in the note on the bias line coupling.
-
-Either is tried on top of attempt 2.
+- A wider clamp (W=0.84 instead of 0.42), which holds an idle node about 25 mV higher at the same gate, at the cost of more leakage at tt and ff_hot.
+- More current in the branch sources, which speeds every branch node but adds to `power`.

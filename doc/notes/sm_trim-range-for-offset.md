@@ -1,0 +1,25 @@
+# sm_trim: trim range against the offset before trim
+
+The `residual_offset` row (at most 3% of full scale on each of 20 seeds at tt) needs every seed's offset before trim to lie inside the trim range. The architecture's budget gave the offset before trim a sigma of 5% against a range of 17%. On the drawn array the sigma is about 8.5% (signed values of 20 seeds), so the worst of 20 seeds reaches 20% and the search saturates.
+
+## Runs
+
+Each residual figure is from `signoff sim signoff/skymargin.toml offset --corner tt --samples 20`, with the seeds that signoff sets, and each range and step from `signoff sim signoff/skymargin.toml trim` at tt, ss_cold and ff_hot.
+
+| Design | Trim range (smaller side) | Largest step | Worst residual of 20 | Worst offset before trim |
+|---|---|---|---|---|
+| first drawn array, I_T of 44 nA | 18.3% | 1.22% | 3.14% (sample 12) | 13.6% |
+| clamp gate VG and the halved bias lines, I_T of 42 nA | 17.0% | 1.13% | 6.03% (sample 16, code 31) | 19.7% (sample 16) |
+| the same with I_T of 54 nA (13.5 reference copies) | 21.5% | 1.43% (ss_cold) | 2.43% (sample 16, code 31) | 19.7% (sample 16) |
+
+- On the first drawn array the miss came from the slow settling of the branch nodes under the search's 100 ns decisions, and the clamp gate removed it (sample 12 now reads under 1%).
+- With the clamp gate, sample 16 lay 2.7 points beyond the range and the search ended at code 31.
+- Every device that the clamp gate adds changes the kit's mismatch draws, so the 20 seeds are a new draw of the same population. Sample 16 is not a new mechanism.
+
+## Fix
+
+The reference of sm_trim takes 13.5 of its 12.5 diode units instead of 11, so I_T is about 54 nA. The range grows to 21.5% at tt and the largest step to 1.43% at ss_cold, against its limit of 1.5%. Every seed now meets the residual row. Sample 16 still ends at code 31, with 2.43% left, so the range has no margin on that seed, and the step has 5% of margin at ss_cold. One more reference copy would take the step past its limit.
+
+## Next step
+
+Both margins are thin because the offset before trim is larger than budgeted. The lasting fix is a smaller sigma before trim, from the units' output copies and the input split (note on offset contributors), not a wider trim.
