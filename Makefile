@@ -31,11 +31,32 @@ build/extracted/sm_array_merged.spice: build/layout/sm_array.gds layout/merge_fi
 system: rtl
 	signoff sim signoff/skymargin.toml system --corner tt
 
+# FLOW
+# The stock OpenROAD flow on sm_cal in build/flow, then its figures.
+.PHONY: flow
+flow:
+	flow/sm_cal.sh
+
 # CROSSINGS
 # Outside CI: each block's shortest bench at the crossings of the specification's ranges.
 .PHONY: crossings
 crossings:
 	signoff run benches/crossings/crossings.toml
+
+# PLOTS
+# The datasheet's PNGs from the bench folders of the last whole sign-off run.
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py --run build/signoff/skymargin --out doc/plots
+
+# MODEL RECORDS
+# Outside CI: long records on the real-number model with its typical parameters.
+.PHONY: model-linearity model-yield
+model-linearity:
+	$(PYTHON) model/records.py linearity model/sm_model_tt.txt --out build/model
+
+model-yield:
+	$(PYTHON) model/records.py yield model/sm_model_tt.txt --out build/model
 
 # TESTS
 test:

@@ -53,10 +53,11 @@ set both the full scale and the trim step.
 Results
 -------
 
-Run ``signoff run -j 2 benches/crossings/crossings.toml`` on the schematics of this landing
-took 656 s of wall time and ended in SIGNOFF PASS, with every row met at every crossing. The
-comparator row is the sigma of 20 fixed mismatch seeds at each corner, and every other
-figure is nominal.
+Run ``signoff run -j 3 benches/crossings/crossings.toml`` on the schematics of the landing
+with the clamp gate VG, the halved bias lines and the 54 nA trim unit took 701 s of wall time
+and ended in SIGNOFF PASS, with every row met at every crossing. The block benches feed their
+blocks the 0.5 uA bias lines of that landing. The comparator row is the sigma of 20 fixed
+mismatch seeds at each corner, and every other figure is nominal.
 
 .. list-table::
    :header-rows: 1
@@ -70,15 +71,15 @@ figure is nominal.
      - Bench
    * - sm_bias start-up, us (at most 10)
      - 1.00
-     - 0.93
      - 0.99
-     - 0.99
+     - 1.00
+     - 1.00
      - ``blk_bias``
    * - sm_bias output error, % (at most 2)
-     - 0.58
-     - 0.27
-     - 0.58
-     - 0.11
+     - 1.62
+     - 0.31
+     - 1.62
+     - 0.51
      - ``blk_bias``
    * - sm_input highest IN, V (at most 0.6)
      - 0.28
@@ -93,22 +94,22 @@ figure is nominal.
      - 0.30
      - ``wdac``
    * - sm_sac output at a = 0, nA (at least 0)
-     - 278
-     - 237
-     - 278
-     - 242
+     - 340
+     - 314
+     - 340
+     - 320
      - ``sac``
    * - sm_sac least rise between points, nA (at least 0)
-     - 30.6
-     - 34.7
-     - 30.6
-     - 40.1
+     - 17.7
+     - 21.8
+     - 17.7
+     - 26.4
      - ``sac``
    * - sm_trim unit, nA (39 to 60)
-     - 43.73
-     - 44.11
-     - 43.73
-     - 44.32
+     - 53.35
+     - 53.86
+     - 53.35
+     - 54.12
      - ``trim_unit``
    * - sm_comp offset sigma, mV (at most 3)
      - 1.96
@@ -117,25 +118,27 @@ figure is nominal.
      - 2.83
      - ``comparator``
    * - Trim range, % of full scale (at least 15)
-     - 18.6
-     - 18.4
-     - 18.6
-     - 18.8
+     - 22.2
+     - 21.6
+     - 22.2
+     - 22.0
      - ``trim``
    * - Trim step, % of full scale (at most 1.5)
-     - 1.20
-     - 1.19
-     - 1.20
-     - 1.21
+     - 1.44
+     - 1.39
+     - 1.43
+     - 1.42
      - ``trim``
    * - Full scale, mV (reported)
-     - 319
-     - 264
-     - 239
-     - 346
+     - 322
+     - 276
+     - 242
+     - 363
      - ``trim``
 
 No block stopped working at a crossing. The comparator at fast_passive_high has the least
 margin (2.83 mV against 3 mV), close to its 2.72 mV at ff_hot, which shares its supply and
-temperature. The full scale moves with the load resistors, from 239 mV to 346 mV, and the
-trim range and step, taken against each corner's own full scale, stay inside their rows.
+temperature. The trim step comes next, 1.44% against 1.5% at slow_cold, because the wider
+trim range that the offset before trim needs raised the step with it. The full scale moves
+with the load resistors, from 242 mV to 363 mV, and the trim range and step, taken against
+each corner's own full scale, stay inside their rows.

@@ -1,0 +1,666 @@
+skymargin datasheet
+===================
+
+skymargin is a near-memory analog multiply-accumulate macro for a SKY130 image-sensor chip.
+It takes four pixel-column currents of 0 to 2 uA and four static 4-bit two's-complement
+weights, and presents the signed sum of their products as a differential voltage of about
+±300 mV full scale across two res_high_po loads. The outputs drive the next ADC's 0.5 pF
+sampling capacitors directly. A 5-bit trim DAC, set at start-up by the successive-approximation
+controller ``sm_cal`` through a StrongARM comparator, removes the offset.
+
+With the pixel current of channel i written as ``x_i = I_i / 1 uA - 1`` and its weight code as
+``w_i = code_i / 8``, the output is
+
+``V_OD = V(OUTP) - V(OUTN) = V_FS * sum(x_i * w_i) / 4``
+
+so ``V_FS`` is reached at a sum of +4 (every pixel at 0 A, every weight at -8) and ``-V_FS`` at
+-4 (every pixel at 2 uA, every weight at -8). Every percentage below is of the ``V_FS``
+measured in the same run at the same corner.
+
+Design
+------
+
+**S-AC unit.** The computation is shape-based analog computing (S-AC). Each of the 16
+``sm_sac`` units takes one input current ``a`` and solves the margin-propagation
+proto-function with three splines against a constant reference ``r``:
+
+``sum over j = 1..3 of ([a + O_j - h]+ + [r + O_j - h]+) = C``
+
+The offsets ``O_j`` and the hyper-parameter ``C`` are currents, and the offsets may be
+negative, which lets ``h(0)`` sit near zero. Each branch current flows into its own node,
+where a sink gated by the common node S takes up to ``h`` and a rectifier passes the rest
+into S. The sink of ``C`` on S closes the loop, so S settles where the rectified excesses add
+up to ``C``, and every sink then carries ``h``. The result is convex, with a slope that rises
+towards 1 over ``a`` from 0 to 1 uA, close to ``a^2 / (2 uA)`` in its curved part.
+
+The affine part of ``h`` is removed inside the unit, below the output cascode, and only the
+curved part is copied to the loads with a gain of 8. Each branch node is held just under its
+rectifier's turn-on by a clamp whose gate line (VG) is a copy of a clamp and a rectifier
+stacked on S, so a branch that turns off does not pull its node to VSS and recovers quickly.
+
+**Quarter-square multiplier.** Four units form one four-quadrant multiplier. The units with
+inputs ``W+ + X+`` and ``W- + X-`` sink from OUTN, and those with ``W+ + X-`` and ``W- + X+``
+sink from OUTP. For ``h(a) = a^2 / (2 uA)`` the difference is exactly
+``(W+ - W-)(X+ - X-) / (1 uA)``, so the three-spline approximation of the parabola sets the
+shape error. Each side carries two ``h`` terms whose inputs add to the same total, so the
+affine part of ``h`` cancels in ``V_OD``. The four multipliers sum by Kirchhoff's law on the
+two load nodes. Each load is 39 kOhm of res_high_po (four 9.8 kOhm segments) to VDD, and the
+two loads are interdigitated in the drawn array.
+
+**Input split.** Each ``sm_input`` holds its ``IN`` pin near 0.3 V with a regulated cascode
+mirror. A standing current of 1.6 uA enters the loop and is cancelled again in the copies,
+so that a pixel at 0 A still leaves the loop biased against the column's leak. The stage
+gives ``X+ = I / 4`` and ``X- = (2 uA - I) / 4``, two copies of each, so that
+``X+ - X- = x * 0.5 uA`` and every unit input stays within 0 to 1 uA.
+
+**Weight DAC.** Each ``sm_wdac`` is built on the margin-propagation form with two cores of
+three spline branches each. Bit k steers ``2^k`` units of about 10.4 nA into all three
+branches of either the positive or the negative core (the sign bit inverted, so
+``u = code + 8`` units go to the positive core, and the negative core takes the other
+``15 - u`` and one extra unit). Every branch also keeps a standing current of five units, so
+no branch rectifies at any code. With every branch conducting, the margin-propagation
+equation reduces to ``h = (sum of branch currents - C) / 3``, which is linear in the steered
+current. The output copies take ``3h`` less a pedestal of ``3 h(0)``, so that ``W+ = 3u``
+units and ``W- = 3(16 - u)`` units, each 0 to 0.5 uA, with ``W+ = W-`` exactly at code 0 and
+``W+ - W- = w * 0.5 uA``.
+
+The compressive region of the log-sum-exp form, where branches drop out, is therefore not
+used. This is deliberate. The quarter-square multiplier gives a product proportional to
+``W+ - W-``, so any curvature in the DAC levels would appear directly in every product and
+in the grid error. The ``weights`` testbench checks that all 16 levels lie on a line on each
+channel.
+
+**Trim and search.** ``sm_trim`` is a 5-bit binary-weighted current DAC on the two load
+nodes. Bit k sinks ``2^k * I_T`` from OUTP when set and from OUTN when clear, with
+``I_T`` of about 54 nA, so its share of ``V_OD`` is ``(31 - 2 * code) * I_T * R_L``, falling
+from about +21% of full scale at code 0 to about -21% at code 31 in steps of about 1.4%.
+Raising the code lowers ``V_OD``. The search keeps the highest code whose output stays above
+the comparator's threshold, which alone would leave up to a whole step of residual on one
+side. One more ``I_T`` unit therefore sinks from OUTN while ``DONE`` is low, which raises
+``V_OD`` by half a step during the search, and the selected code leaves the output within
+half a step of the threshold once ``DONE`` rises. After ``DONE`` the extra unit is steered to
+VDD, so the trim's bias line does not step. At either end of the range the search saturates
+at code 0 or 31.
+
+**Comparator and controller.** ``sm_comp`` is an nMOS-input StrongARM latch with a NAND SR
+latch, whose inputs are OUTP and OUTN. Its clock is ``CMP_EN AND NOT CLK``, made by a kit
+``and2b`` cell inside ``skymargin``, so it cannot glitch when ``CMP_EN`` changes on a rising
+edge. ``sm_cal`` is the SystemVerilog controller that runs the search. Its outputs enter the
+macro through kit buffer cells.
+
+Ports
+-----
+
+``skymargin`` (spice/skymargin.spice). Logic pins swing from VSS to VDD, and each input
+drives one ``sky130_fd_sc_hd__buf_2`` inside the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 27 45
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - analog and logic supply, and the top of the loads
+   * - VSS
+     - supply
+     - 0 V
+     - ground
+   * - IREF
+     - input
+     - 1 uA sourced into the pin, which sits at one lvt gate-source voltage (at most 0.6 V)
+     - reference current for every block
+   * - IN0 to IN3
+     - input
+     - 0 to 2 uA sourced into the pin, which is held near 0.3 V (at most 0.6 V)
+     - pixel-column current of channels 0 to 3
+   * - W0B0 to W3B3
+     - input
+     - logic
+     - W\ *i*\ B\ *k* is bit k of the weight code of channel i, two's complement with B3 the
+       sign bit, static during MAC
+   * - T0 to T4
+     - input
+     - logic
+     - trim code, T4 the most significant bit, from ``TRIM[4:0]`` of ``sm_cal``
+   * - DONE
+     - input
+     - logic
+     - from ``sm_cal``, low during the search, which turns on the half-step unit
+   * - CLK
+     - input
+     - logic, 10 MHz
+     - clock of the comparator gate, the same clock as ``sm_cal``
+   * - CMP_EN
+     - input
+     - logic
+     - from ``sm_cal``, and the comparator evaluates while it is high and CLK is low
+   * - CMP
+     - output
+     - logic
+     - comparator decision, high when ``V_OD`` lies above the comparator's threshold
+   * - OUTP, OUTN
+     - output
+     - about ±300 mV differential, each node between its lowest output voltage (in the
+       printed figures below) and VDD
+     - differential MAC output, 39 kOhm to VDD on each side, for 0.5 pF each
+
+``sm_cal`` (rtl/sm_cal.sv).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 27 45
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - CLK
+     - input
+     - 10 MHz
+     - controller clock, rising edge
+   * - RST_N
+     - input
+     - active low
+     - reset, asserted asynchronously and released through two flip-flops
+   * - CMP
+     - input
+     - logic
+     - comparator decision from ``skymargin``, sampled at the rising edge
+   * - TRIM[4:0]
+     - output
+     - 0 to 31
+     - trim code to T4 to T0, 16 during reset
+   * - CMP_EN
+     - output
+     - logic
+     - comparator enable, high for one cycle per bit
+   * - DONE
+     - output
+     - logic
+     - high once the code is set, and from then on
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Parameter
+     - Value
+     - Note
+   * - Supply VDD
+     - 1.62 to 1.98 V
+     -
+   * - Temperature
+     - -20 to 85 C
+     -
+   * - Pixel current into IN0 to IN3
+     - 0 to 2 uA
+     - from a column source of at least 50 MOhm in parallel with 1 pF
+   * - Reference current into IREF
+     - 1 uA
+     - simulated from a source of 100 MOhm in parallel with 1 pF
+   * - Load on OUTP and on OUTN
+     - 0.5 pF each, to VSS
+     - the ADC's sampling capacitor
+   * - Clock CLK
+     - 10 MHz
+     - shared by ``sm_cal`` and the comparator gate
+   * - Reset hold
+     - RST_N low for at least 10 us after the later of VDD reaching 90% of its final
+       value and IREF becoming valid
+     - the search reads only the comparator's own offset while the bias lines charge
+   * - Inputs during calibration
+     - every pixel at 0 A and every weight at code 0 while DONE is low
+     - every product is then zero, so ``V_OD`` is the offset alone
+
+Operation
+---------
+
+Once ``DONE`` is high, the host writes the weights on the W pins and applies the pixel
+currents. The ADC should sample ``V_OD`` no earlier than the settling time in the results
+table after the last change of a pixel current or a weight. The trim code holds until the
+next reset. The search runs once after each reset, so a later change of temperature or
+supply is not tracked.
+
+Calibration
+-----------
+
+The host holds every pixel at 0 A and every weight at code 0 and releases RST_N. A reset
+asserted at any time returns ``TRIM`` to 16 and starts the search again at the next
+release. Each trial code has 1.5 cycles (150 ns) to settle before the comparator decides,
+and the controller reads the SR latch at the next rising edge while the StrongARM is in
+reset. Rising edges of CLK are counted from 0 after the release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Rising edge
+     - Action
+   * - 0 to 1
+     - reset synchroniser
+   * - 2
+     - trial code 10000, ``CMP_EN`` low
+   * - 3
+     - ``CMP_EN`` high, and the comparator evaluates in the low phase of CLK
+   * - 4
+     - ``CMP`` read, the trial bit kept when ``CMP`` is 1, the next trial bit set
+   * - 5 to 12
+     - the same for bits 3 to 0, two cycles a bit
+   * - 13
+     - ``DONE`` high, ``CMP_EN`` low from then on
+
+Note that the start-up row is still open (see Pending). At ss_cold the bias currents take up
+to 14 us to settle after IREF arrives, longer than the 10 us reset hold above, so a search
+started 10 us after IREF at that corner can still see charging bias lines.
+
+Results
+-------
+
+The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors
+high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Mismatch rows use 20
+fixed seeds at tt. Every macro testbench simulates the whole macro on the kit's devices,
+with ``sm_array`` from its Magic extraction (capacitance only, fingers merged back into the
+schematic's multi-finger devices) and every other block from its schematic with estimated
+wire loads. This is "extracted array" in the table. ``sm_cal`` runs as RTL in d_cosim
+(Icarus) where the table says so.
+
+Each figure is the value of its row in ``spec/values.csv`` of the run in the Run column.
+The whole sign-off writes that file into build/signoff/skymargin/spec/, and ``signoff sim``
+into the spec/ folder of its ``--out`` folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 78 10
+
+   * - Run
+     - Command and design
+     - Output folder
+   * - S
+     - ``signoff run -j 8 signoff/skymargin.toml``, from 05:18 to 05:50 UTC on 2026-12-23,
+       on commit a95b8ca except for the trim unit, which was still the previous one of about
+       42 nA (trim range 17.0% and step 1.10% at tt in that run)
+     - build/signoff/skymargin
+   * - T
+     - ``signoff sim signoff/skymargin.toml trim`` at tt, ss_cold and ff_hot, on commit
+       a95b8ca
+     - its own ``--out`` folder
+   * - O
+     - ``signoff sim signoff/skymargin.toml offset --corner tt --samples 20``, on commit
+       a95b8ca
+     - its own ``--out`` folder
+
+The rows from run S were made with the previous trim unit. The wider unit shifts the output
+common mode and the selected codes a little and adds about 0.5 uA of supply current, so
+these rows will move slightly when the whole sign-off is run again on this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 9 9 9 15 5 19
+
+   * - Row (figure)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist
+     - Run
+     - Status
+   * - ``function_tt`` (``system.mac_error_pct``)
+     - ≤ 6% at tt
+     - 1.90%
+     -
+     -
+     - extracted array, ``sm_cal`` in d_cosim
+     - S
+     - met
+   * - ``function`` (``system.mac_error_pct``)
+     - ≤ 6%
+     - 1.90%
+     - 4.46%
+     - 1.66%
+     - extracted array, ``sm_cal`` in d_cosim
+     - S
+     - met
+   * - ``cal_cycles`` (``system.cal_cycles``)
+     - ≤ 40 cycles
+     - 14
+     - 14
+     - 14
+     - extracted array, ``sm_cal`` in d_cosim
+     - S
+     - met
+   * - ``mac_error`` (``mac.error_pct``), 81-point grid
+     - ≤ 6%
+     - 0.84%
+     - 1.26%
+     - 1.05%
+     - extracted array
+     - S
+     - met
+   * - ``mac_error_stretch`` (``mac.error_pct``)
+     - ≤ 4% at tt
+     - 0.84%
+     -
+     -
+     - extracted array
+     - S
+     - met (stretch)
+   * - ``full_scale`` (``mac.full_scale_mv``)
+     - 270 to 330 mV at tt
+     - 309.0 mV
+     -
+     -
+     - extracted array
+     - S
+     - met
+   * - ``residual_offset`` (``offset.residual_pct``), worst of 20 seeds
+     - ≤ 3% on each seed
+     - 2.43% (sample 16, code 31)
+     -
+     -
+     - extracted array, ``sm_cal`` in d_cosim
+     - O
+     - met
+   * - ``pretrim_offset`` (``offset.pretrim_pct``), worst of 20 seeds
+     - ≤ 15% (stretch)
+     - 19.70% (sample 16)
+     -
+     -
+     - extracted array, ``sm_cal`` in d_cosim
+     - O
+     - missed (stretch)
+   * - ``comparator_offset`` (``comparator.offset_mv``), sigma of 20 seeds
+     - ≤ 3 mV
+     - 2.37 mV
+     -
+     -
+     - schematic of ``sm_comp``
+     - S
+     - met
+   * - ``trim_range`` (``trim.range_pct``), smaller side
+     - ≥ 15%
+     - 21.48%
+     - 22.14%
+     - 22.11%
+     - extracted array
+     - T
+     - met
+   * - ``trim_step`` (``trim.max_step_pct``)
+     - ≤ 1.5%
+     - 1.39%
+     - 1.43%
+     - 1.43%
+     - extracted array
+     - T
+     - met
+   * - ``weight_levels`` (``weights.level_error_lsb``)
+     - ≤ 0.5 LSB
+     - 0.097
+     - 0.104
+     - 0.101
+     - extracted array
+     - S
+     - met
+   * - ``supply_ripple`` (``ripple.output_pct``), 50 mV at 1 MHz
+     - ≤ 0.5%
+     - 2.17%
+     - 3.48%
+     - 1.96%
+     - extracted array
+     - S
+     - open
+   * - ``settling`` (``settling.time_ns``), full-scale step to 2%
+     - ≤ 200 ns
+     - 204.8 ns
+     - 208.7 ns
+     - 178.6 ns
+     - extracted array
+     - S
+     - open
+   * - ``settling_stretch`` (``settling.time_ns``)
+     - ≤ 100 ns at tt
+     - 204.8 ns
+     -
+     -
+     - extracted array
+     - S
+     - missed (stretch)
+   * - ``power`` (``power.total_uw``)
+     - ≤ 260 uW at tt
+     - 284.4 uW
+     -
+     -
+     - extracted array
+     - S
+     - open
+   * - ``stability`` (``stability.phase_margin_deg``), least of every loop
+     - ≥ 45 degrees
+     - 55.0
+     - 54.1
+     - 56.6
+     - extracted array
+     - S
+     - met
+   * - ``startup`` (``startup.time_us``)
+     - ≤ 10 us
+     - 12.3 us
+     - 14.0 us
+     - 10.6 us
+     - extracted array
+     - S
+     - open
+   * - ``model_agreement`` (``model.agreement_pct``)
+     - ≤ 1.5%
+     -
+     -
+     -
+     - model against extracted array
+     -
+     - not built yet
+   * - ``model_error`` (``model.error_pct``), 81-point grid
+     - ≤ 6%
+     -
+     -
+     -
+     - model
+     -
+     - not built yet
+   * - ``logic_bench`` (``logic.failures``)
+     - 0 at tt
+     -
+     -
+     -
+     - ``sm_cal`` RTL around the model
+     -
+     - not built yet
+   * - ``logic_reset`` (``logic.unknown_outputs``)
+     - 0 at tt
+     -
+     -
+     -
+     - ``sm_cal`` RTL in Icarus
+     -
+     - not built yet
+   * - ``flow_routing`` (``flow.route_violations``)
+     - 0
+     -
+     -
+     -
+     - ``sm_cal`` through the OpenROAD flow
+     -
+     - not built yet
+   * - ``flow_setup`` (``flow.setup_slack_ns``)
+     - ≥ 0 ns
+     -
+     -
+     -
+     - ``sm_cal`` through the OpenROAD flow
+     -
+     - not built yet
+   * - ``flow_hold`` (``flow.hold_slack_ns``)
+     - ≥ 0 ns
+     -
+     -
+     -
+     - ``sm_cal`` through the OpenROAD flow
+     -
+     - not built yet
+
+The offset before trim spans -14.8% to +19.7% signed over the 20 seeds of run O. Sample 16
+lies beyond the range of the previous trim unit, and the wider unit brings its residual
+inside the row, but that seed still ends at code 31 with no range to spare.
+
+The same runs print these figures beside the rows, in the run.log or post.log of each
+bench and corner folder under spec/. They are reported, not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 8
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run
+   * - Full scale on the grid, ``mac.full_scale_mv``
+     - 309.0 mV
+     - 324.8 mV
+     - 271.8 mV
+     - S
+   * - Largest error of one grid point, ``mac.max_error_pct``
+     - 2.80%
+     - 4.11%
+     - 3.39%
+     - S
+   * - Lowest voltage on OUTP or OUTN over the grid, ``mac.min_output_v``
+     - 0.944 V
+     - 0.706 V
+     - 1.220 V
+     - S
+   * - Output common mode at the calibration point, ``trim.common_mode_v``
+     - 1.177 V
+     - 0.956 V
+     - 1.427 V
+     - T
+   * - Trim code selected in the ``system`` testbench, ``system.trim_code``
+     - 15
+     - 15
+     - 15
+     - S
+   * - Least ``V_OD`` step of one weight code on one channel, pixel at 0 or 2 uA,
+       ``weights.lsb_min_mv``
+     - 9.51 mV
+     - 10.13 mV
+     - 8.25 mV
+     - S
+   * - Power during calibration, ``power.calibration_uw``
+     - 272.8 uW
+     -
+     -
+     - S
+   * - Start-up timed from VDD at 90%, ``startup.time_us_vdd``
+     - 8.1 us
+     - 10.8 us
+     - 5.4 us
+     - S
+   * - Start-up timed from IREF arriving last, ``startup.time_us_iref``
+     - 12.3 us
+     - 14.0 us
+     - 10.6 us
+     - S
+
+No noise figure has been simulated. ngspice has no periodic noise analysis, and no ``.noise``
+estimate of the output or the comparator has been made.
+
+Curves
+------
+
+``make plots`` runs ``doc/plots.py``, which reads the bench folders of the whole sign-off run
+in build/signoff/skymargin and writes the PNGs below into doc/plots/. ``--bench
+BENCH=FOLDER`` takes one bench from the output folder of another ``signoff sim --out`` run.
+
+.. figure:: plots/mac_transfer.png
+
+   ``V_OD`` over the 81-point grid against the ideal sum of ``x * w``, at tt, ss_cold and
+   ff_hot, with each corner's line ``V_FS * sum / 4`` and the error of each point below.
+   From run S, ``mac`` testbench (spec/mac/CORNER/mac_points.txt).
+
+.. figure:: plots/settling.png
+
+   Full-scale steps at ss_cold and tt. Edge 1 is every pixel rising from 0 A to 2 uA at
+   100 ns with every weight at -8, and edge 2 the fall back at 1600 ns. The right panel
+   shows the distance from the final value in % of the step, with the 2% band and each
+   edge's settling time. From run S, ``settling`` testbench
+   (spec/settling/CORNER/settling_wave.txt).
+
+.. figure:: plots/trim_codes.png
+
+   ``V_OD`` at every trim code with zero inputs and ``DONE`` high, in % of each corner's full
+   scale, and the step between adjacent codes below. From run T, ``trim`` testbench
+   (the printed vector ``trim_mv`` in spec/trim/CORNER/run.log).
+
+.. figure:: plots/offset_seeds.png
+
+   Signed offset of each of the 20 seeds at tt before trim (mean of codes 15 and 16) and
+   after calibration (at the code that ``sm_cal`` selected), with the seeds that end at a
+   range limit marked. From run O, ``offset`` testbench
+   (spec/offset/tt_sample_N/run.log).
+
+Layout
+------
+
+.. figure:: sm_array_layout.png
+   :width: 50%
+
+   ``sm_array``, the 16 S-AC units in common centroid (ABBA in both axes) with a row of
+   dummies on every edge, and the two interdigitated loads between dummy strips. The array
+   is clean in DRC and LVS in ``signoff run signoff/sm_array.toml`` and covers
+   284,560 um\ :sup:`2` (``sm_array.area_um2``). The image was rendered before the shields
+   of the quiet lines and the clamp gate line were drawn, and ``layout/sm_array_png.py``
+   renders it again from build/layout/sm_array.gds.
+
+Pending
+-------
+
+Each of these stands in signoff/pending with its reason, and no release is cut while one
+does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Row or part
+     - Reason
+   * - ``supply_ripple``
+     - The ripple is a gain change at full-scale output (about 0.03% at zero output), mostly
+       from the weight DACs and the input splitters. Three attempts are recorded in the
+       design note "ripple: which nodes carry the 1 MHz supply ripple".
+   * - ``settling``
+     - The clamp gate VG holds idle branch nodes near their working point, but at ss_cold
+       the supply limits its level. Seven attempts are recorded in the
+       design note "sm_array: settling on the extracted array".
+   * - ``power``
+     - The S-AC units carry 129 uA of the 158 uA. Three attempts are recorded in the
+       design note "Power budget: where the supply current goes", and the next lever is the
+       unit scale.
+   * - ``startup``
+     - The C reference of each S-AC unit charges its large gate from the shared unit bias
+       and settles last. Three attempts are recorded in the design note "sm_wdac: start-up path
+       for the PC line, and the start-up row".
+   * - ``model_agreement``, model
+     - The real-number model and its block characterisation are not built yet.
+   * - ``logic_bench``, ``logic_reset``
+     - The self-checking bench of ``sm_cal`` around the model and its Icarus reset test are
+       not built yet.
+   * - ``flow_routing``, ``flow_setup``, ``flow_hold``
+     - The OpenROAD flow script for ``sm_cal`` is not built yet.
+   * - planted faults
+     - The circuit fault that moves a model figure and the logic fault are not built yet.
