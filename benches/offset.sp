@@ -89,8 +89,8 @@ aselected [trim4_d trim3_d trim2_d trim1_d trim0_d] [S4 S3 S2 S1 S0] logic_out
 
 * MACRO AND ADC LOAD
 xdut VDD 0 IREF IN0 IN1 IN2 IN3 WLOW WLOW WLOW W0B3 WLOW WLOW WLOW W1B3 WLOW WLOW WLOW W2B3 WLOW WLOW WLOW W3B3 T0 T1 T2 T3 T4 DONE CLK CMP_EN CMP OUTP OUTN skymargin
-xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 .save v(OUTP) v(OUTN) v(DONE) v(S0) v(S1) v(S2) v(S3) v(S4) v(T0) v(T1) v(T2) v(T3) v(T4)
 

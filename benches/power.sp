@@ -48,8 +48,8 @@ ccol3 IN3 0 1p
 
 * MACRO AND ADC LOAD
 xdut VDD 0 IREF IN0 IN1 IN2 IN3 WLOW WLOW WLOW WSIGN WLOW WLOW WLOW WSIGN WLOW WLOW WLOW WSIGN WLOW WLOW WLOW WSIGN T0 T1 T2 T3 T4 DONE CLK CMP_EN CMP OUTP OUTN skymargin
-xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 .save v(VDD) i(vdd) v(OUTP) v(OUTN) v(xdut.xcomp.lp) v(xdut.xcomp.ln)
 

@@ -37,8 +37,8 @@ ven CMP_EN 0 0
 
 * MACRO AND ADC LOAD
 xdut VDD 0 IREF IN0 IN1 IN2 IN3 LOW LOW LOW SIGN LOW LOW LOW SIGN LOW LOW LOW SIGN LOW LOW LOW SIGN LOW LOW LOW LOW HIGH DONE CLK CMP_EN CMP OUTP OUTN skymargin
-xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 .save v(OUTP) v(OUTN)
 

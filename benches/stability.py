@@ -152,8 +152,8 @@ def deck(root, header, cells, vdd, with_array):
         "ven CMP_EN 0 0",
         "xdut VDD 0 IREF IN0 IN1 IN2 IN3 " + "B0 B1 B2 B3 " * 4
         + "LOW LOW LOW LOW HIGH DONE CLK CMP_EN CMP OUTP OUTN skymargin",
-        "xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22",
-        "xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22",
+        "xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6",
+        "xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6",
         "",
         ".save " + " ".join(f"v({node}) i(v.{path}.v{probe_name(cut)})"
                             for _, path, cut, node, _ in LOOPS),

@@ -37,8 +37,8 @@ ccol3 IN3 0 1p
 
 * MACRO AND ADC LOAD
 xdut VDD 0 IREF IN0 IN1 IN2 IN3 LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW T4 LOW LOW LOW CMP OUTP OUTN skymargin
-xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * Trapezoidal integration leaves the decoupling capacitors' currents ringing after the step
 * of IREF without decay, and the block currents then wander by 10%, so Gear's method is used.

@@ -77,8 +77,8 @@ aout [trim4_d trim3_d trim2_d trim1_d trim0_d enable_d done_d] [T4 T3 T2 T1 T0 C
 
 * MACRO AND ADC LOAD
 xdut VDD 0 IREF IN0 IN1 IN2 IN3 W0B0 W0B1 W0B2 W0B3 W1B0 W1B1 W1B2 W1B3 W2B0 W2B1 W2B2 W2B3 W3B0 W3B1 W3B2 W3B3 T0 T1 T2 T3 T4 DONE CLK CMP_EN CMP OUTP OUTN skymargin
-xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 .save v(OUTP) v(OUTN) v(CLK) v(RST_N) v(DONE) v(T0) v(T1) v(T2) v(T3) v(T4)
 .save v(W0B0) v(W0B1) v(W0B2) v(W0B3) v(W1B0) v(W1B1) v(W1B2) v(W1B3)

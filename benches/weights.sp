@@ -81,8 +81,8 @@ ven CMP_EN 0 0
 
 * MACRO AND ADC LOAD
 xdut VDD 0 IREF IN0 IN1 IN2 IN3 W0B0 W0B1 W0B2 W0B3 W1B0 W1B1 W1B2 W1B3 W2B0 W2B1 W2B2 W2B3 W3B0 W3B1 W3B2 W3B3 LOW LOW LOW LOW HIGH DONE CLK CMP_EN CMP OUTP OUTN skymargin
-xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 .options klu
 .save v(OUTP) v(OUTN)

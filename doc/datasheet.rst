@@ -283,23 +283,12 @@ into the spec/ folder of its ``--out`` folder.
    * - Run
      - Command and design
      - Output folder
-   * - S
-     - ``signoff run -j 8 signoff/skymargin.toml``, from 05:18 to 05:50 UTC on 2026-12-23,
-       on commit a95b8ca except for the trim unit, which was still the previous one of about
-       42 nA (trim range 17.0% and step 1.10% at tt in that run)
+   * - R
+     - ``signoff run -j 8 signoff/skymargin.toml``, from 07:22 to 07:41 UTC on 2026-12-23, on
+       the design of the commit that corrected the ADC load of the macro testbenches to 0.5 pF
+       (note on the ADC load)
      - build/signoff/skymargin
-   * - T
-     - ``signoff sim signoff/skymargin.toml trim`` at tt, ss_cold and ff_hot, on commit
-       a95b8ca
-     - its own ``--out`` folder
-   * - O
-     - ``signoff sim signoff/skymargin.toml offset --corner tt --samples 20``, on commit
-       a95b8ca
-     - its own ``--out`` folder
 
-The rows from run S were made with the previous trim unit. The wider unit shifts the output
-common mode and the selected codes a little and adds about 0.5 uA of supply current, so
-these rows will move slightly when the whole sign-off is run again on this design.
 
 .. list-table::
    :header-rows: 1
@@ -315,19 +304,19 @@ these rows will move slightly when the whole sign-off is run again on this desig
      - Status
    * - ``function_tt`` (``system.mac_error_pct``)
      - ≤ 6% at tt
-     - 1.90%
+     - 1.26%
      -
      -
      - extracted array, ``sm_cal`` in d_cosim
-     - S
+     - R
      - met
    * - ``function`` (``system.mac_error_pct``)
      - ≤ 6%
-     - 1.90%
-     - 4.46%
-     - 1.66%
+     - 1.26%
+     - 1.73%
+     - 1.65%
      - extracted array, ``sm_cal`` in d_cosim
-     - S
+     - R
      - met
    * - ``cal_cycles`` (``system.cal_cycles``)
      - ≤ 40 cycles
@@ -335,23 +324,23 @@ these rows will move slightly when the whole sign-off is run again on this desig
      - 14
      - 14
      - extracted array, ``sm_cal`` in d_cosim
-     - S
+     - R
      - met
    * - ``mac_error`` (``mac.error_pct``), 81-point grid
      - ≤ 6%
-     - 0.84%
-     - 1.26%
-     - 1.05%
+     - 0.91%
+     - 1.30%
+     - 1.10%
      - extracted array
-     - S
+     - R
      - met
    * - ``mac_error_stretch`` (``mac.error_pct``)
      - ≤ 4% at tt
-     - 0.84%
+     - 0.91%
      -
      -
      - extracted array
-     - S
+     - R
      - met (stretch)
    * - ``full_scale`` (``mac.full_scale_mv``)
      - 270 to 330 mV at tt
@@ -359,7 +348,7 @@ these rows will move slightly when the whole sign-off is run again on this desig
      -
      -
      - extracted array
-     - S
+     - R
      - met
    * - ``residual_offset`` (``offset.residual_pct``), worst of 20 seeds
      - ≤ 3% on each seed
@@ -367,15 +356,15 @@ these rows will move slightly when the whole sign-off is run again on this desig
      -
      -
      - extracted array, ``sm_cal`` in d_cosim
-     - O
+     - R
      - met
    * - ``pretrim_offset`` (``offset.pretrim_pct``), worst of 20 seeds
      - ≤ 15% (stretch)
-     - 19.70% (sample 16)
+     - 19.71% (sample 16)
      -
      -
      - extracted array, ``sm_cal`` in d_cosim
-     - O
+     - R
      - missed (stretch)
    * - ``comparator_offset`` (``comparator.offset_mv``), sigma of 20 seeds
      - ≤ 3 mV
@@ -383,15 +372,15 @@ these rows will move slightly when the whole sign-off is run again on this desig
      -
      -
      - schematic of ``sm_comp``
-     - S
+     - R
      - met
    * - ``trim_range`` (``trim.range_pct``), smaller side
      - ≥ 15%
-     - 21.48%
-     - 22.14%
-     - 22.11%
+     - 21.5%
+     - 22.1%
+     - 22.1%
      - extracted array
-     - T
+     - R
      - met
    * - ``trim_step`` (``trim.max_step_pct``)
      - ≤ 1.5%
@@ -399,55 +388,55 @@ these rows will move slightly when the whole sign-off is run again on this desig
      - 1.43%
      - 1.43%
      - extracted array
-     - T
+     - R
      - met
    * - ``weight_levels`` (``weights.level_error_lsb``)
      - ≤ 0.5 LSB
-     - 0.097
-     - 0.104
-     - 0.101
+     - 0.091 LSB
+     - 0.100 LSB
+     - 0.097 LSB
      - extracted array
-     - S
+     - R
      - met
    * - ``supply_ripple`` (``ripple.output_pct``), 50 mV at 1 MHz
      - ≤ 0.5%
-     - 2.17%
-     - 3.48%
-     - 1.96%
+     - 2.24%
+     - 3.70%
+     - 1.99%
      - extracted array
-     - S
+     - R
      - open
    * - ``settling`` (``settling.time_ns``), full-scale step to 2%
      - ≤ 200 ns
-     - 204.8 ns
-     - 208.7 ns
-     - 178.6 ns
+     - 244 ns
+     - 304 ns
+     - 253 ns
      - extracted array
-     - S
+     - R
      - open
    * - ``settling_stretch`` (``settling.time_ns``)
      - ≤ 100 ns at tt
-     - 204.8 ns
+     - 244 ns
      -
      -
      - extracted array
-     - S
+     - R
      - missed (stretch)
    * - ``power`` (``power.total_uw``)
      - ≤ 260 uW at tt
-     - 284.4 uW
+     - 285.2 uW
      -
      -
      - extracted array
-     - S
+     - R
      - open
    * - ``stability`` (``stability.phase_margin_deg``), least of every loop
      - ≥ 45 degrees
-     - 55.0
-     - 54.1
-     - 56.6
+     - 55.0 degrees
+     - 54.1 degrees
+     - 56.6 degrees
      - extracted array
-     - S
+     - R
      - met
    * - ``startup`` (``startup.time_us``)
      - ≤ 10 us
@@ -455,68 +444,68 @@ these rows will move slightly when the whole sign-off is run again on this desig
      - 14.0 us
      - 10.6 us
      - extracted array
-     - S
+     - R
      - open
    * - ``model_agreement`` (``model.agreement_pct``)
      - ≤ 1.5%
-     -
-     -
-     -
+     - 0.34%
+     - 0.73%
+     - 0.38%
      - model against extracted array
-     -
-     - not built yet
+     - R
+     - met
    * - ``model_error`` (``model.error_pct``), 81-point grid
      - ≤ 6%
-     -
-     -
-     -
+     - 1.03%
+     - 1.26%
+     - 1.21%
      - model
-     -
-     - not built yet
+     - R
+     - met
    * - ``logic_bench`` (``logic.failures``)
      - 0 at tt
-     -
+     - 5
      -
      -
      - ``sm_cal`` RTL around the model
-     -
-     - not built yet
+     - R
+     - met
    * - ``logic_reset`` (``logic.unknown_outputs``)
      - 0 at tt
-     -
-     -
-     -
-     - ``sm_cal`` RTL in Icarus
-     -
-     - not built yet
-   * - ``flow_routing`` (``flow.route_violations``)
      - 0
      -
      -
+     - ``sm_cal`` RTL in Icarus
+     - R
+     - met
+   * - ``flow_routing`` (``flow.route_violations``)
+     - 0
+     - 0
+     -
      -
      - ``sm_cal`` through the OpenROAD flow
-     -
-     - not built yet
+     - R
+     - met
    * - ``flow_setup`` (``flow.setup_slack_ns``)
      - ≥ 0 ns
-     -
+     - 37.79 ns
      -
      -
      - ``sm_cal`` through the OpenROAD flow
-     -
-     - not built yet
+     - R
+     - met
    * - ``flow_hold`` (``flow.hold_slack_ns``)
      - ≥ 0 ns
-     -
+     - 0.18 ns
      -
      -
      - ``sm_cal`` through the OpenROAD flow
-     -
-     - not built yet
+     - R
+     - met
 
-The offset before trim spans -14.8% to +19.7% signed over the 20 seeds of run O. Sample 16
-lies beyond the range of the previous trim unit, and the wider unit brings its residual
-inside the row, but that seed still ends at code 31 with no range to spare.
+The offset before trim spans -14.8% to +19.7% signed over the 20 seeds of run R. Sample 16
+ends at code 31 with its residual inside the row, so the trim range has no margin on that
+seed (note on the trim range against the offset before trim).
 
 The same runs print these figures beside the rows, in the run.log or post.log of each
 bench and corner folder under spec/. They are reported, not judged.
@@ -534,48 +523,48 @@ bench and corner folder under spec/. They are reported, not judged.
      - 309.0 mV
      - 324.8 mV
      - 271.8 mV
-     - S
+     - R
    * - Largest error of one grid point, ``mac.max_error_pct``
-     - 2.80%
-     - 4.11%
-     - 3.39%
-     - S
+     - 2.93%
+     - 4.18%
+     - 3.53%
+     - R
    * - Lowest voltage on OUTP or OUTN over the grid, ``mac.min_output_v``
-     - 0.944 V
-     - 0.706 V
-     - 1.220 V
-     - S
+     - 0.937 V
+     - 0.698 V
+     - 1.214 V
+     - R
    * - Output common mode at the calibration point, ``trim.common_mode_v``
      - 1.177 V
      - 0.956 V
      - 1.427 V
-     - T
+     - R
    * - Trim code selected in the ``system`` testbench, ``system.trim_code``
      - 15
      - 15
      - 15
-     - S
+     - R
    * - Least ``V_OD`` step of one weight code on one channel, pixel at 0 or 2 uA,
        ``weights.lsb_min_mv``
      - 9.51 mV
-     - 10.13 mV
-     - 8.25 mV
-     - S
+     - 10.14 mV
+     - 8.26 mV
+     - R
    * - Power during calibration, ``power.calibration_uw``
-     - 272.8 uW
+     - 273.6 uW
      -
      -
-     - S
+     - R
    * - Start-up timed from VDD at 90%, ``startup.time_us_vdd``
      - 8.1 us
      - 10.8 us
-     - 5.4 us
-     - S
+     - 5.5 us
+     - R
    * - Start-up timed from IREF arriving last, ``startup.time_us_iref``
      - 12.3 us
      - 14.0 us
      - 10.6 us
-     - S
+     - R
 
 No noise figure has been simulated. ngspice has no periodic noise analysis, and no ``.noise``
 estimate of the output or the comparator has been made.
@@ -591,27 +580,27 @@ BENCH=FOLDER`` takes one bench from the output folder of another ``signoff sim -
 
    ``V_OD`` over the 81-point grid against the ideal sum of ``x * w``, at tt, ss_cold and
    ff_hot, with each corner's line ``V_FS * sum / 4`` and the error of each point below.
-   From run S, ``mac`` testbench (spec/mac/CORNER/mac_points.txt).
+   From run R, ``mac`` testbench (spec/mac/CORNER/mac_points.txt).
 
 .. figure:: plots/settling.png
 
    Full-scale steps at ss_cold and tt. Edge 1 is every pixel rising from 0 A to 2 uA at
    100 ns with every weight at -8, and edge 2 the fall back at 1600 ns. The right panel
    shows the distance from the final value in % of the step, with the 2% band and each
-   edge's settling time. From run S, ``settling`` testbench
+   edge's settling time. From run R, ``settling`` testbench
    (spec/settling/CORNER/settling_wave.txt).
 
 .. figure:: plots/trim_codes.png
 
    ``V_OD`` at every trim code with zero inputs and ``DONE`` high, in % of each corner's full
-   scale, and the step between adjacent codes below. From run T, ``trim`` testbench
+   scale, and the step between adjacent codes below. From run R, ``trim`` testbench
    (the printed vector ``trim_mv`` in spec/trim/CORNER/run.log).
 
 .. figure:: plots/offset_seeds.png
 
    Signed offset of each of the 20 seeds at tt before trim (mean of codes 15 and 16) and
    after calibration (at the code that ``sm_cal`` selected), with the seeds that end at a
-   range limit marked. From run O, ``offset`` testbench
+   range limit marked. From run R, ``offset`` testbench
    (spec/offset/tt_sample_N/run.log).
 
 Layout
@@ -623,9 +612,8 @@ Layout
    ``sm_array``, the 16 S-AC units in common centroid (ABBA in both axes) with a row of
    dummies on every edge, and the two interdigitated loads between dummy strips. The array
    is clean in DRC and LVS in ``signoff run signoff/sm_array.toml`` and covers
-   284,560 um\ :sup:`2` (``sm_array.area_um2``). The image was rendered before the shields
-   of the quiet lines and the clamp gate line were drawn, and ``layout/sm_array_png.py``
-   renders it again from build/layout/sm_array.gds.
+   284,560 um\ :sup:`2` (``sm_array.area_um2``). ``layout/sm_array_png.py`` renders it from
+   build/layout/sm_array.gds.
 
 Pending
 -------
@@ -644,8 +632,10 @@ does.
        from the weight DACs and the input splitters. Three attempts are recorded in the
        design note "ripple: which nodes carry the 1 MHz supply ripple".
    * - ``settling``
-     - The clamp gate VG holds idle branch nodes near their working point, but at ss_cold
-       the supply limits its level. Seven attempts are recorded in the
+     - After a full-scale step the units' currents overshoot, and the output passes its
+       final value and returns inside the band only near 400 ns at ss_cold. The earlier
+       0.98 pF bench load filtered that overshoot (209 ns with it). Seven attempts are
+       recorded in the
        design note "sm_array: settling on the extracted array".
    * - ``power``
      - The S-AC units carry 129 uA of the 158 uA. Three attempts are recorded in the
@@ -655,12 +645,3 @@ does.
      - The C reference of each S-AC unit charges its large gate from the shared unit bias
        and settles last. Three attempts are recorded in the design note "sm_wdac: start-up path
        for the PC line, and the start-up row".
-   * - ``model_agreement``, model
-     - The real-number model and its block characterisation are not built yet.
-   * - ``logic_bench``, ``logic_reset``
-     - The self-checking bench of ``sm_cal`` around the model and its Icarus reset test are
-       not built yet.
-   * - ``flow_routing``, ``flow_setup``, ``flow_hold``
-     - The OpenROAD flow script for ``sm_cal`` is not built yet.
-   * - planted faults
-     - The circuit fault that moves a model figure and the logic fault are not built yet.

@@ -32,41 +32,48 @@ The weight DAC keeps every margin-propagation branch conducting, so its 16 level
 
 ## Results
 
-The array `sm_array` is drawn (doc/sm_array_layout.png, 414 by 636 um, clean in DRC and LVS in `signoff run signoff/sm_array.toml`). Every macro bench simulates its Magic extraction (capacitance only), with each drawn finger merged back into the schematic's multi-finger device by layout/merge_fingers.py, because the per-finger netlist runs about seven times slower. The merged and the per-finger netlists gave the same power (289.51 and 289.50 uW at tt) and settling within 2% (694.7 and 680.5 ns at ss_cold). The other blocks run from their schematics.
+The array `sm_array` is drawn (doc/sm_array_layout.png, 422 by 675 um, clean in DRC and LVS in `signoff run signoff/sm_array.toml`). Every macro bench simulates its Magic extraction (capacitance only), with each drawn finger merged back into the schematic's multi-finger device by layout/merge_fingers.py, because the per-finger netlist runs about seven times slower. On the first drawn array the merged and the per-finger netlists gave the same power (289.51 and 289.50 uW at tt) and settling within 2% (694.7 and 680.5 ns at ss_cold). The other blocks run from their schematics.
 
-Every figure below comes from one whole sign-off run, `signoff run -j 8 signoff/skymargin.toml`, on the design that added the clamp gate VG and halved the bias lines, except the trim and residual-offset rows, which come from `signoff sim signoff/skymargin.toml trim` and `signoff sim signoff/skymargin.toml offset --corner tt --samples 20` after the trim unit was raised to 54 nA. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and mismatch rows use 20 fixed seeds at tt. Only SIGNOFF PASS is signed off, and this landing ends in SIGNOFF OPEN.
+Every figure below comes from one whole sign-off run, `signoff run -j 8 signoff/skymargin.toml`, on the design of the landing that corrected the ADC load of the macro testbenches to 0.5 pF (doc/notes/adc-load-size.md); doc/datasheet.rst gives each figure's netlist and run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and mismatch rows use 20 fixed seeds at tt. Only SIGNOFF PASS is signed off, and this landing ends in SIGNOFF OPEN, with four rows open.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Function, `system.mac_error_pct` | ≤ 6% | 1.90% | 4.46% | 1.66% | met |
+| Function, `system.mac_error_pct` | ≤ 6% | 1.26% | 1.73% | 1.65% | met |
 | Calibration, `system.cal_cycles` | ≤ 40 | 14 | 14 | 14 | met |
-| MAC error on the 81-point grid, `mac.error_pct` | ≤ 6% (stretch 4% at tt) | 0.84% | 1.26% | 1.05% | met |
+| MAC error on the 81-point grid, `mac.error_pct` | ≤ 6% (stretch 4% at tt) | 0.91% | 1.30% | 1.10% | met |
 | Full scale, `mac.full_scale_mv` | 270 to 330 mV at tt | 309.0 mV | | | met |
 | Trim range, `trim.range_pct` | ≥ 15% | 21.5% | 22.1% | 22.1% | met |
 | Trim step, `trim.max_step_pct` | ≤ 1.5% | 1.39% | 1.43% | 1.43% | met |
 | Residual offset, `offset.residual_pct`, 20 seeds | ≤ 3% | worst 2.43% (sample 16, at code 31) | | | met |
 | Offset before trim, `offset.pretrim_pct`, 20 seeds | ≤ 15% (stretch) | -14.8% to 19.7% | | | missed (stretch) |
 | Comparator offset sigma, 20 seeds | ≤ 3 mV | 2.37 mV | | | met |
-| Weight levels, `weights.level_error_lsb` | ≤ 0.5 LSB | 0.097 | 0.104 | 0.101 | met |
-| Supply ripple, `ripple.output_pct` | ≤ 0.5% | 2.17% | 3.48% | 1.96% | open |
-| Settling, `settling.time_ns` | ≤ 200 ns (stretch 100 ns at tt) | 205 ns | 209 ns | 179 ns | open |
-| Power, `power.total_uw` | ≤ 260 uW at tt | 284.4 uW | | | open |
+| Weight levels, `weights.level_error_lsb` | ≤ 0.5 LSB | 0.091 | 0.100 | 0.097 | met |
+| Supply ripple, `ripple.output_pct` | ≤ 0.5% | 2.24% | 3.70% | 1.99% | open |
+| Settling, `settling.time_ns` | ≤ 200 ns (stretch 100 ns at tt) | 244 ns | 304 ns | 253 ns | open |
+| Power, `power.total_uw` | ≤ 260 uW at tt | 285.2 uW | | | open |
 | Phase margin, `stability.phase_margin_deg` | ≥ 45 degrees | 55.0 | 54.1 | 56.6 | met |
 | Start-up, `startup.time_us` | ≤ 10 us | 12.3 us | 14.0 us | 10.6 us | open |
-| Model agreement, logic bench, reset test, OpenROAD flow | | | | | not built |
+| Model agreement, `model.agreement_pct` (model against the extracted array) | ≤ 1.5% | 0.34% | 0.73% | 0.38% | met |
+| Model MAC error, `model.error_pct` (own row) | ≤ 6% | 1.03% | 1.26% | 1.21% | met |
+| Logic bench, `logic.failures` | 0 | 0 | | | met |
+| Reset test, `logic.unknown_outputs` (RTL) and `flow.unknown_outputs` (routed netlist) | 0 | 0 and 0 | | | met |
+| OpenROAD flow, `flow.route_violations` | 0 | 0 | | | met |
+| Setup and hold slack at the slow and fast corners, 5% derate | ≥ 0 ns | 37.79 ns and 0.18 ns | | | met |
 
-Each unit's branch clamps take their gate from a line of their own, VG, a clamp and a rectifier stacked on S, so an idle branch node waits just under its turn-on. With it the drawn array settles in 179 to 209 ns, where the first drawn array took 475 to 695 ns because of about 70 fF of wiring on each margin-loop branch node (doc/notes/sm_array-extracted-settling.md). The settling, ripple, power and start-up rows stay open, each with three or more recorded attempts in doc/notes/ (sm_array-extracted-settling.md, ripple-supply-paths.md, power-budget.md, sm_wdac-startup-path.md). Every open row stands in signoff/pending with its reason, and so do the parts not built yet.
+Each unit's branch clamps take their gate from a line of their own, VG, a clamp and a rectifier stacked on S, so an idle branch node waits just under its turn-on (doc/notes/sm_array-extracted-settling.md). With the 0.5 pF load the units' own overshoot after a full-scale step sets the settling figure, which the earlier 0.98 pF bench load had filtered. The settling, ripple, power and start-up rows stay open, each with three or more recorded attempts in doc/notes/ (sm_array-extracted-settling.md, ripple-supply-paths.md, power-budget.md, sm_wdac-startup-path.md), and each stands in signoff/pending with its reason and best figure. Four planted faults are caught in CI: a trim bit on the wrong side (`trim_step`), a missing via (LVS of the array), a spline offset sized wrong in `sm_sac` (`model_error`) and the trial bit kept on the wrong comparator sense (`logic_bench`).
 
 The crossings of the corners (slow and cold, fast and hot at low supply, and passives against transistors) run outside CI with `make crossings`, and their table is in doc/crossings.rst.
 
 ## Running
 
-The project needs the machine's ngspice (with XSPICE and the ivlng library for d_cosim), Icarus Verilog, the sky130A PDK under `PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Python 3.11 runs the measurement code, and `make setup` installs pytest from `requirements.txt`.
+The project needs the machine's ngspice (with XSPICE and the ivlng library for d_cosim), Icarus Verilog, the sky130A PDK under `PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Python 3.11 runs the measurement code, and `make setup` installs pytest and matplotlib from `requirements.txt`. The OpenROAD flow of `sm_cal` uses the machine's OpenROAD-flow-scripts under `FLOW_HOME`.
 
 ```
 make system         # the main job: the whole macro at typical with sm_cal in d_cosim, printing its figures
 make check          # the tests: measurement tests, then signoff run on every configuration in signoff/
 ```
+
+`make flow` runs the stock OpenROAD flow on `sm_cal`, `make plots` draws the datasheet's curves from a sign-off run, `make model-linearity` and `make model-yield` run the model's long records (doc/model_records.rst), and `make crossings` runs the crossings.
 
 `.ci/run` installs the system packages and calls `make check`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. `make layout` draws the array with Magic and extracts it, and `make check` runs it first.
 
@@ -76,9 +83,11 @@ make check          # the tests: measurement tests, then signoff run on every co
 |---|---|
 | spice/ | one subcircuit a block |
 | rtl/ | the calibration controller |
-| benches/ | ngspice decks, one a row group, and the stability script |
+| model/ | the real-number model, its typical parameters and its records |
+| flow/ | the OpenROAD flow script of sm_cal, its configuration and timing script |
+| benches/ | ngspice decks, one a row group, the stability and model scripts, and the controller's testbenches |
 | meas/ | the MAC-error and settling measurements, run after the decks |
 | tests/ | tests of the measurements; their inputs in tests/cases/ |
 | layout/ | the array's Magic script, the finger merge and the layout plot |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| doc/ | the datasheet and its plots, the design review table, the crossings, the model records and the design notes |

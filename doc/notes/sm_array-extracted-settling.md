@@ -83,3 +83,7 @@ The row is now missed by 5% at ss_cold and tt. At ss_cold the clamp level is hel
 
 - A wider clamp (W=0.84 instead of 0.42), which holds an idle node about 25 mV higher at the same gate, at the cost of more leakage at tt and ff_hot.
 - More current in the branch sources, which speeds every branch node but adds to `power`.
+
+## With the 0.5 pF ADC load
+
+Every figure above was taken while the macro benches loaded each output with 0.98 pF, twice the ADC's 0.5 pF (note on the ADC load). With the load corrected, `signoff run -j 8 signoff/skymargin.toml` reads settling 244 ns at tt, 304 ns at ss_cold and 253 ns at ff_hot, slower than with the larger load. At ss_cold the falling edge at 100 ns still reads 267 mV at 150 ns, passes its final -326 mV near 240 ns, overshoots to -359 mV at 300 ns and is back inside the 2% band (13 mV) only near 400 ns. The output pole of R_L and 0.98 pF had filtered this overshoot of the array's own currents, which comes from the branch nodes and S after a full-scale step. The next step is to damp it inside the unit, for example by slowing the clamp gate VG less than S or by more current in the branch sources, and to repeat the bisection above with the correct load.
