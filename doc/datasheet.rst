@@ -634,8 +634,9 @@ does.
    * - ``settling``
      - After a full-scale step the units' currents overshoot, and the output passes its
        final value and returns inside the band only near 400 ns at ss_cold. The earlier
-       0.98 pF bench load filtered that overshoot (209 ns with it). Seven attempts are
-       recorded in the
+       0.98 pF bench load filtered that overshoot (209 ns with it). It comes from the
+       drawn array's wiring, since the schematic of the array reads 128 ns at ss_cold. Ten
+       attempts, three of them with the 0.5 pF load, are recorded in the
        design note "sm_array: settling on the extracted array".
    * - ``power``
      - The S-AC units carry 129 uA of the 158 uA. Three attempts are recorded in the

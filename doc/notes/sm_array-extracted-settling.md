@@ -87,3 +87,14 @@ The row is now missed by 5% at ss_cold and tt. At ss_cold the clamp level is hel
 ## With the 0.5 pF ADC load
 
 Every figure above was taken while the macro benches loaded each output with 0.98 pF, twice the ADC's 0.5 pF (note on the ADC load). With the load corrected, `signoff run -j 8 signoff/skymargin.toml` reads settling 244 ns at tt, 304 ns at ss_cold and 253 ns at ff_hot, slower than with the larger load. At ss_cold the falling edge at 100 ns still reads 267 mV at 150 ns, passes its final -326 mV near 240 ns, overshoots to -359 mV at 300 ns and is back inside the 2% band (13 mV) only near 400 ns. The output pole of R_L and 0.98 pF had filtered this overshoot of the array's own currents, which comes from the branch nodes and S after a full-scale step. The next step is to damp it inside the unit, for example by slowing the clamp gate VG less than S or by more current in the branch sources, and to repeat the bisection above with the correct load.
+
+Three attempts were made with the correct load, each in a clone of the project drawn with `make layout` and simulated with `signoff sim signoff/skymargin.toml settling --corner ss_cold`. None was kept.
+
+| Attempt | Change from the kept design | Settling at ss_cold | Least `V_OD` after the falling edge (final value) |
+|---|---|---|---|
+| kept | VG from two units, copies eight fingers wide | 304 ns | -359 mV near 300 ns (-326 mV) |
+| 8 | VG from one unit, copies four fingers wide (attempt 5) | 307 ns | -359 mV at 314 ns (-323 mV) |
+| 9 | branch clamps W=0.84 instead of 0.42 | 302 ns | -361 mV at 317 ns (-326 mV) |
+| 10 | clamps on VC again, without VG (attempt 2) | 412 ns | -381 mV at 298 ns (-320 mV) |
+
+The clamp gate still halves the overshoot against attempt 2, and neither its drive nor the clamp width moves the figure by more than 5 ns, so the overshoot does not come from the clamp level. On the schematic of the array (`signoff sim signoff/skymargin.toml settling --corner ss_cold --schematic`, same load) the bench reads 128 ns, so the overshoot comes from the drawn array's wiring. Its source must be found by the same bisection as above, now with the correct load, before the next change.
