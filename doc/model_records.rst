@@ -121,10 +121,11 @@ Planted fault
 -------------
 
 ``tests/faults/sac_offset_sized_wrong.patch`` gives the spline 3 reference source of
-``sm_sac`` 72 fingers instead of 27. Its ``[[fault]]`` entry rebuilds the layout
+``sm_sac`` 7 fingers instead of 27. Its ``[[fault]]`` entry rebuilds the layout
 (``make layout``), since the array is drawn from the unit's netlist and a stale extraction
-would stop the bench. We applied it to a clone of the project, ran ``make layout`` there and
-then the model bench (``signoff sim signoff/skymargin.toml model --corner CORNER``).
+would stop the bench, and it must fail ``model_agreement``. We applied it to a clone of the
+project, ran ``make layout`` there and then the model bench (``signoff sim
+signoff/skymargin.toml model --corner CORNER``).
 
 .. list-table:: Model bench with the planted fault
    :header-rows: 1
@@ -134,24 +135,26 @@ then the model bench (``signoff sim signoff/skymargin.toml model --corner CORNER
      - tt
      - ss_cold
      - ff_hot
-   * - ``error_pct``, model (limit 6)
-     - 7.10
-     - 6.93
-     - 7.16
+   * - ``agreement_pct`` (limit 1.5)
+     - 4.02
+     - 4.59
+     - 4.29
+   * - ``error_pct``, model
+     - 1.29
+     - 1.85
+     - 1.43
    * - ``transistor_error_pct``
-     - 7.27
-     - 7.75
-     - 7.07
-   * - ``agreement_pct``
-     - 0.28
-     - 6.22
-     - 0.23
+     - 4.83
+     - 5.28
+     - 5.08
 
-At ss_cold the fault also drops the calibration common mode to about 0.47 V. The model does
-not follow the transistors there, and the comparator no longer trips inside its ramp: that
-run read a trip point of -20.0 mV, the end of the ramp. The bench has since been made to stop
-when the trip point lies outside the ramp, so with the fault it now fails at ss_cold in the
-comparator characterisation. The row is caught by its figure at tt and ff_hot.
+The unit's sweep is still fitted closely enough by three splines that the model's own grid
+error stays small, but the array's grid moves by about 4% of full scale, which the agreement
+row catches at every corner. A first version of the fault gave the source 72 fingers. It
+moved ``model.error_pct`` past 6% at tt and ff_hot, but at ss_cold it dropped the calibration
+common mode to about 0.47 V, the comparator did not trip and the bench stopped without a
+figure, which sign-off does not count as a catch.
+
 
 Records
 -------
