@@ -60,7 +60,7 @@ Every figure below comes from one whole sign-off run, `signoff run -j 8 signoff/
 | OpenROAD flow, `flow.route_violations` | 0 | 0 | | | met |
 | Setup and hold slack at the slow and fast corners, 5% derate | ≥ 0 ns | 37.79 ns and 0.18 ns | | | met |
 
-Each unit's branch clamps take their gate from a line of their own, VG, a clamp and a rectifier stacked on S, so an idle branch node waits just under its turn-on (doc/notes/sm_array-extracted-settling.md). With the 0.5 pF load the drawn array's wiring makes the units overshoot after a full-scale step, which the earlier 0.98 pF bench load had filtered, and that overshoot sets the settling figure (the schematic of the array reads 128 ns at ss_cold). The settling, ripple, power and start-up rows stay open, each with three or more recorded attempts in doc/notes/ (sm_array-extracted-settling.md, ripple-supply-paths.md, power-budget.md, sm_wdac-startup-path.md), and each stands in signoff/pending with its reason and best figure. Four planted faults are caught in CI: a trim bit on the wrong side (`trim_step`), a missing via (LVS of the array), a spline offset sized wrong in `sm_sac` (`model_error`) and the trial bit kept on the wrong comparator sense (`logic_bench`).
+Each unit's branch clamps take their gate from a line of their own, VG, a clamp and a rectifier stacked on S, so an idle branch node waits just under its turn-on (doc/notes/sm_array-extracted-settling.md). With the 0.5 pF load the drawn array's wiring makes the units overshoot after a full-scale step, which the earlier 0.98 pF bench load had filtered, and that overshoot sets the settling figure (the schematic of the array reads 128 ns at ss_cold). The settling, ripple, power and start-up rows stay open, each with three or more recorded attempts in doc/notes/ (sm_array-extracted-settling.md, ripple-supply-paths.md, power-budget.md, sm_wdac-startup-path.md), and each stands in signoff/pending with its reason and best figure. Four planted faults are caught in CI: a trim bit on the wrong side (`trim_step`), a missing via (LVS of the array), a spline offset sized wrong in `sm_sac` (`model_agreement`) and the trial bit kept on the wrong comparator sense (`logic_bench`).
 
 The crossings of the corners (slow and cold, fast and hot at low supply, and passives against transistors) run outside CI with `make crossings`, and their table is in doc/crossings.rst.
 
