@@ -134,26 +134,27 @@ alter vdone dc = $&supply
 resume
 
 * POINTS FILE
-* Each point is sampled 2 ns before its window ends and again 100 ns earlier, and the larger
-* difference is printed so that an unsettled point shows.
+* Each point is sampled 2 ns before its window ends and again 300 ns earlier, and the change
+* goes into the drift column so that a slow tail shows. A failed meas keeps its old value, so
+* every sample starts from a 1 kV mark that the measurement rejects.
 echo "role i0 i1 i2 i3 w0 w1 w2 w3 vod drift" > mac_points.txt
-let drift = 0
 let lowest = supply
 let k = 0
 while k < 83
   let n = k + 1
   let m = (n lt 1.5)*5 + (n gt 1.5)*(n lt 2.5)*2 + (n gt 2.5)*(n + 3)
   let tsample = tgrid + (m + 1)*tpoint - 2n
-  let tearly = tsample - 100n
+  let tearly = tsample - 300n
+  let vp = 1000
+  let vn = -1000
+  let vpe = 3000
+  let vne = -3000
   meas tran vp find v(OUTP) at=$&tsample
   meas tran vn find v(OUTN) at=$&tsample
   meas tran vpe find v(OUTP) at=$&tearly
   meas tran vne find v(OUTN) at=$&tearly
   let vod = vp - vn
   let step = abs(vp - vn - vpe + vne)
-  if step > drift
-    let drift = step
-  end
   if vp < lowest
     let lowest = vp
   end
@@ -171,8 +172,6 @@ while k < 83
   echo "$&role $&xa $&xb $&xa $&xb $&wb $&wa $&wb $&wa $&vod $&step" >> mac_points.txt
   let k = k + 1
 end
-let drift_mv = drift*1000
 echo "min_output_v = $&lowest"
-echo "drift_mv = $&drift_mv"
 .endc
 .end

@@ -524,7 +524,7 @@ bench and corner folder under spec/. They are reported, not judged.
      - 324.8 mV
      - 271.8 mV
      - R
-   * - Largest error of one grid point, ``mac.max_error_pct``
+   * - Largest error of one grid point, ``mac.worst_pct``
      - 2.93%
      - 4.18%
      - 3.53%

@@ -11,6 +11,7 @@ CODE_MAX = 7
 INTEGER_TOLERANCE = 1e-6
 CURRENT_TOLERANCE = 1e-12
 MIN_FULL_SCALE = 1e-3
+MAX_VOLTAGE = 5.0  # beyond any supply, so a sample that was never taken shows
 
 PIXELS = [f"i{k}" for k in range(CHANNELS)]
 WEIGHTS = [f"w{k}" for k in range(CHANNELS)]
@@ -59,14 +60,20 @@ def product_sum(pixels, codes):
     return sum((current / PIXEL_MID - 1.0) * (code / 8.0) for current, code in zip(pixels, codes))
 
 
+def check_voltage(value, name, row):
+    if abs(value) > MAX_VOLTAGE:
+        raise MeasurementError(f"data row {row + 1}: {name} = {value!r} V is not a sampled voltage")
+    return value
+
+
 def measure(columns):
-    """Return (error_pct, full_scale_mv, max_error_pct) from the named columns of a points file."""
+    """Return (error_pct, full_scale_mv, worst_pct) from the named columns of a points file."""
     count = len(columns["vod"])
     points = []
     full_scale = {}
     for row in range(count):
         role, pixels, codes = check_row(columns, row)
-        vod = columns["vod"][row]
+        vod = check_voltage(columns["vod"][row], "vod", row)
         if role == 0:
             points.append((product_sum(pixels, codes), vod))
         elif role in full_scale:
@@ -89,22 +96,37 @@ def measure(columns):
     return sum(errors) / len(errors), v_fs * 1e3, max(errors)
 
 
+def measure_drift(columns, full_scale_mv):
+    """Return (drift_pct, drift_mv), the largest change of vod between a point's two samples."""
+    drifts = [abs(check_voltage(value, "drift", row)) for row, value in enumerate(columns["drift"])]
+    drift_mv = max(drifts) * 1e3
+    return drift_mv / full_scale_mv * 100.0, drift_mv
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m meas.mac_error",
         description="MAC error in % of the full scale measured in the same run")
     parser.add_argument("points", help="points file with columns role i0..i3 w0..w3 vod")
+    parser.add_argument("--drift", action="store_true",
+                        help="also read a drift column (V) and print the largest drift")
     parser.add_argument("--prefix", default="", help="prepended to every figure name")
     args = parser.parse_args(argv)
 
+    required = COLUMNS + ["drift"] if args.drift else COLUMNS
     try:
-        error_pct, full_scale_mv, max_error_pct = measure(read_table(args.points, COLUMNS))
+        columns = read_table(args.points, required)
+        error_pct, full_scale_mv, worst_pct = measure(columns)
+        figures = [("error_pct", error_pct),
+                   ("full_scale_mv", full_scale_mv),
+                   ("worst_pct", worst_pct)]
+        if args.drift:
+            drift_pct, drift_mv = measure_drift(columns, full_scale_mv)
+            figures += [("drift_pct", drift_pct), ("drift_mv", drift_mv)]
     except MeasurementError as error:
         return fail(f"{args.points}: {error}")
 
-    print_figures([("error_pct", error_pct),
-                   ("full_scale_mv", full_scale_mv),
-                   ("max_error_pct", max_error_pct)], args.prefix)
+    print_figures(figures, args.prefix)
     return 0
 
 

@@ -40,7 +40,7 @@ def check_edges(times, edges):
 
 
 def settle_edge(times, values, start, end, band):
-    """Settling time in s of the edge at start, judged over the window up to end."""
+    """Settling time in s and overshoot in V of the edge at start, judged up to end."""
     initial = value_at(times, values, start)
     final = value_at(times, values, end)
     step = abs(final - initial)
@@ -53,6 +53,8 @@ def settle_edge(times, values, start, end, band):
     window += [(t, v) for t, v in zip(times, values) if start < t < end]
     window.append((end, final))
 
+    direction = 1.0 if final > initial else -1.0
+    overshoot = max(0.0, max(direction * (v - final) for _, v in window))
     last_outside = max(k for k, (_, v) in enumerate(window) if abs(v - final) > limit)
 
     # Interpolate the exit on the side of the band that was crossed.
@@ -67,22 +69,32 @@ def settle_edge(times, values, start, end, band):
         raise MeasurementError(
             f"edge at {start!r} s: enters the band {elapsed * 1e9:.4f} ns after the edge "
             f"but holds it for only {(end - settled) * 1e9:.4f} ns before the window ends")
-    return elapsed
+    return elapsed, overshoot
 
 
 def measure(columns, edges, band=0.02):
-    """Return the settling time in ns of each edge, in the order given."""
+    """Return (settling time in ns, overshoot in mV) of each edge, in the order given."""
     times, values = columns["time"], columns["vod"]
     if not 0 < band < 1:
         raise MeasurementError(f"band {band!r} is not between 0 and 1")
     check_waveform(times, values)
     check_edges(times, edges)
     ends = edges[1:] + [times[-1]]
-    return [settle_edge(times, values, start, end, band) * 1e9 for start, end in zip(edges, ends)]
+    results = []
+    for start, end in zip(edges, ends):
+        elapsed, overshoot = settle_edge(times, values, start, end, band)
+        results.append((elapsed * 1e9, overshoot * 1e3))
+    return results
 
 
-def parse_edges(text):
-    return [parse_number(field.strip(), "--edges") for field in text.split(",")]
+def parse_edges(text, option="--edges"):
+    if not text:
+        return []
+    edges = [parse_number(field.strip(), option) for field in text.split(",")]
+    for k in range(1, len(edges)):
+        if edges[k] <= edges[k - 1]:
+            raise MeasurementError(f"{option}: edge {k + 1} at {edges[k]!r} s does not follow edge {k}")
+    return edges
 
 
 def main(argv=None):
@@ -90,23 +102,40 @@ def main(argv=None):
         prog="python3 -m meas.settling",
         description="settling time of vod after each edge, to within a band of its step")
     parser.add_argument("waveform", help="waveform file with columns time and vod")
-    parser.add_argument("--edges", required=True, help="edge times in s, comma-separated")
+    parser.add_argument("--edges", required=True, help="pixel edge times in s, comma-separated")
+    parser.add_argument("--weight-edges", default="",
+                        help="weight write edge times in s, comma-separated, judged apart")
     parser.add_argument("--band", default="0.02", help="band as a fraction of the step (default 0.02)")
     parser.add_argument("--prefix", default="", help="prepended to every figure name")
     args = parser.parse_args(argv)
 
     try:
-        edges = parse_edges(args.edges)
+        pixel_edges = parse_edges(args.edges)
+        weight_edges = parse_edges(args.weight_edges, "--weight-edges")
         band = parse_number(args.band, "--band")
+        if not pixel_edges:
+            raise MeasurementError("--edges: no edge given")
+        if set(pixel_edges) & set(weight_edges):
+            raise MeasurementError("an edge is given both as a pixel edge and as a weight edge")
     except MeasurementError as error:
         return fail(error)
+
+    # Every edge ends the window of the one before it, whichever kind it is.
+    edges = sorted(pixel_edges + weight_edges)
     try:
-        times_ns = measure(read_table(args.waveform, ["time", "vod"]), edges, band)
+        results = dict(zip(edges, measure(read_table(args.waveform, ["time", "vod"]), edges, band)))
     except MeasurementError as error:
         return fail(f"{args.waveform}: {error}")
 
-    figures = [("time_ns", max(times_ns))]
-    figures += [(f"time_ns_edge{k + 1}", value) for k, value in enumerate(times_ns)]
+    pixel = [results[edge] for edge in pixel_edges]
+    figures = [("time_ns", max(time for time, _ in pixel)),
+               ("overshoot_mv", max(overshoot for _, overshoot in pixel))]
+    figures += [(f"time_ns_edge{k + 1}", time) for k, (time, _) in enumerate(pixel)]
+    if weight_edges:
+        weight = [results[edge] for edge in weight_edges]
+        figures += [("weight_step_ns", max(time for time, _ in weight)),
+                    ("weight_overshoot_mv", max(overshoot for _, overshoot in weight))]
+        figures += [(f"weight_step_ns_edge{k + 1}", time) for k, (time, _) in enumerate(weight)]
     print_figures(figures, args.prefix)
     return 0
 

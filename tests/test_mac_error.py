@@ -31,13 +31,13 @@ def test_grid_with_planted_error():
 def test_cli_prints_figures():
     result = run(CASES / "mac_grid.txt")
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"error_pct": 0.3333, "full_scale_mv": 300.0, "max_error_pct": 2.0}
+    assert figures(result.stdout) == {"error_pct": 0.3333, "full_scale_mv": 300.0, "worst_pct": 2.0}
 
 
 def test_prefix_on_every_name():
     result = run(CASES / "mac_grid.txt", "--prefix", "mac_")
     assert result.returncode == 0, result.stderr
-    assert set(figures(result.stdout)) == {"mac_error_pct", "mac_full_scale_mv", "mac_max_error_pct"}
+    assert set(figures(result.stdout)) == {"mac_error_pct", "mac_full_scale_mv", "mac_worst_pct"}
 
 
 @pytest.mark.parametrize("name", ["mac_max_first.txt", "mac_max_last.txt"])
@@ -63,6 +63,32 @@ def test_shared_input_offset_shows():
     assert error_pct == pytest.approx(expected, abs=1e-9)
     assert error_pct > 0.5
     assert full_scale_mv == pytest.approx(300.0, abs=1e-9)
+
+
+def test_drift_and_worst_point():
+    result = run(CASES / "mac_drift.txt", "--drift")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"error_pct": 0.3333, "full_scale_mv": 300.0, "worst_pct": 2.0,
+                                      "drift_pct": 2.0, "drift_mv": 6.0}
+
+
+def test_drift_column_ignored_without_option():
+    result = run(CASES / "mac_drift.txt")
+    assert result.returncode == 0, result.stderr
+    assert set(figures(result.stdout)) == {"error_pct", "full_scale_mv", "worst_pct"}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("mac_drift_missing.txt", "missing column 'drift'"),
+    ("mac_drift_unsampled.txt", "vod = 1000.0 V is not a sampled voltage"),
+    ("mac_drift_unsampled_early.txt", "drift = 3999.5 V is not a sampled voltage"),
+    ("mac_drift_garbled.txt", "is not a number"),
+])
+def test_broken_drift_fails(name, message):
+    result = run(CASES / name, "--drift")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
 
 
 # BROKEN INPUT

@@ -45,21 +45,49 @@ def test_slower_edge_first():
 
 
 def test_narrower_band():
-    fast, slow = measure_case("settle_slow_second.txt", band=0.01)
+    (fast, _), (slow, _) = measure_case("settle_slow_second.txt", band=0.01)
     assert fast == pytest.approx(20 * math.log(100), abs=0.05)
     assert slow == pytest.approx(30 * math.log(100), abs=0.05)
 
 
 def test_coarse_samples_with_extra_column():
-    fast, slow = measure_case("settle_coarse.txt")
+    (fast, _), (slow, _) = measure_case("settle_coarse.txt")
     assert fast == pytest.approx(FAST_NS, abs=0.2)
     assert slow == pytest.approx(SLOW_NS, abs=0.2)
+
+
+def test_exponential_has_no_overshoot():
+    result = run(CASES / "settle_slow_second.txt", "--edges", EDGES)
+    assert figures(result.stdout)["overshoot_mv"] == 0.0
+
+
+def test_overshoot_past_final_value():
+    # 30 mV past +0.3 V on the rising edge, 12 mV below -0.3 V on the falling one; the
+    # band is 12 mV, so each edge settles when the decay from its peak reaches the band.
+    (rise_ns, rise_mv), (fall_ns, fall_mv) = measure_case("settle_overshoot.txt")
+    assert rise_mv == pytest.approx(30.0, abs=1e-6)
+    assert fall_mv == pytest.approx(12.0, abs=1e-6)
+    assert rise_ns == pytest.approx(10 + 20 * math.log(30 / 12), abs=0.05)
+    assert fall_ns == pytest.approx(10.0, abs=0.05)
+    result = run(CASES / "settle_overshoot.txt", "--edges", EDGES)
+    assert figures(result.stdout)["overshoot_mv"] == 30.0
+
+
+def test_weight_edges_judged_apart():
+    result = run(CASES / "settle_overshoot.txt", "--edges", "450e-9", "--weight-edges", "50e-9")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["time_ns"] == pytest.approx(10.0, abs=0.05)
+    assert values["overshoot_mv"] == 12.0
+    assert values["weight_step_ns"] == pytest.approx(10 + 20 * math.log(30 / 12), abs=0.05)
+    assert values["weight_overshoot_mv"] == 30.0
 
 
 def test_prefix_on_every_name():
     result = run(CASES / "settle_slow_second.txt", "--edges", EDGES, "--prefix", "step_")
     assert result.returncode == 0, result.stderr
-    assert set(figures(result.stdout)) == {"step_time_ns", "step_time_ns_edge1", "step_time_ns_edge2"}
+    assert set(figures(result.stdout)) == {"step_time_ns", "step_overshoot_mv",
+                                           "step_time_ns_edge1", "step_time_ns_edge2"}
 
 
 # BROKEN INPUT
@@ -80,6 +108,22 @@ def test_prefix_on_every_name():
 ])
 def test_broken_input_fails(name, edges, message):
     result = run(CASES / name, "--edges", edges)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("edges, weight_edges, message", [
+    (EDGES, "450e-9", "both as a pixel edge and as a weight edge"),
+    ("", "50e-9", "no edge given"),
+    ("50e-9", "450e-9,460n", "is not a number"),
+    ("50e-9", "800e-9,450e-9", "does not follow"),
+    ("50e-9", "450e-9", "holds it for only"),
+])
+def test_broken_weight_edges_fail(edges, weight_edges, message):
+    # The last case puts a weight edge on a waveform whose second step ramps over its whole window.
+    name = "settle_ramp.txt" if message.startswith("holds") else "settle_coarse.txt"
+    result = run(CASES / name, "--edges", edges, "--weight-edges", weight_edges)
     assert result.returncode != 0
     assert result.stdout == ""
     assert message in result.stderr

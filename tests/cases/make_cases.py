@@ -50,10 +50,12 @@ def grid_planted(a, b):
     return {0: 0.003, 8: -0.006}.get(a, 0.0)
 
 
-def mac_table(rows, columns=MAC_COLUMNS):
+def mac_table(rows, columns=MAC_COLUMNS, drifts=None):
     values = []
     for index, (role, pixels, codes, vod) in enumerate(rows):
         named = {"index": index, "role": role, "vod": vod}
+        if drifts is not None:
+            named["drift"] = drifts[index]
         named.update({f"i{k}": pixels[k] for k in range(4)})
         named.update({f"w{k}": codes[k] for k in range(4)})
         values.append([named[name] for name in columns])
@@ -98,6 +100,20 @@ def mac_cases():
     cases["mac_current_range.txt"] = mac_table(full + [small, (0, [2.0] + [2e-6] * 3, [7] * 4, large[3])])
     cases["mac_flat.txt"] = mac_table([row[:3] + (row[3] * 1e-3,) for row in base])
     cases["mac_inverted.txt"] = mac_table([row[:3] + (-row[3],) for row in base])
+
+    # Drift between two samples of each point: 1 mV everywhere, -6 mV (2%) on one grid point
+    drifts = [0.001] * len(grid)
+    drifts[40] = -0.006
+    with_drift = MAC_COLUMNS + ["drift"]
+    cases["mac_drift.txt"] = mac_table(grid, with_drift, drifts)
+    cases["mac_drift_missing.txt"] = mac_table(grid)
+    unsampled = list(grid)
+    unsampled[40] = grid[40][:3] + (1000.0,)
+    cases["mac_drift_unsampled.txt"] = mac_table(unsampled, with_drift, drifts)
+    cases["mac_drift_unsampled_early.txt"] = mac_table(grid, with_drift, drifts[:40] + [3999.5] + drifts[41:])
+    text = cases["mac_drift.txt"]
+    point = text.splitlines(keepends=True)[10]
+    cases["mac_drift_garbled.txt"] = text.replace(point, point.rsplit(None, 1)[0] + "  1.0.0e-03\n")
     return cases
 
 
@@ -142,6 +158,23 @@ def ramp(levels, step):
     return rows
 
 
+def overshoot(levels, peak, rise, tau, step):
+    """vod ramping past each new level by peak over rise, then decaying to it with tau."""
+    rows = []
+    for t in sample_times(step):
+        vod = levels[0]
+        for k, edge in enumerate(EDGES):
+            if t > edge:
+                start, final = levels[k], levels[k + 1]
+                top = final + math.copysign(peak[k], final - start)
+                if t <= edge + rise:
+                    vod = start + (top - start) * (t - edge) / rise
+                else:
+                    vod = final + (top - final) * math.exp(-(t - edge - rise) / tau)
+        rows.append((t, vod))
+    return rows
+
+
 def settling_cases():
     up_down = [-0.3, 0.3, -0.3]
     coarse = exponential_steps(up_down, [20e-9, 30e-9], COARSE)
@@ -151,6 +184,7 @@ def settling_cases():
         "settle_coarse.txt": table(["vout", "time", "vod"], [(v + 0.9, t, v) for t, v in coarse]),
         "settle_ramp.txt": table(["time", "vod"], ramp(up_down, COARSE)),
         "settle_small_step.txt": table(["time", "vod"], exponential_steps([0.0, 4e-4, 0.0], [20e-9, 20e-9], COARSE)),
+        "settle_overshoot.txt": table(["time", "vod"], overshoot(up_down, [0.030, 0.012], 10e-9, 20e-9, FINE)),
     }
 
     # Broken files, each one change away from settle_coarse.txt
