@@ -28,7 +28,8 @@ build/extracted/sm_array_merged.spice: build/layout/sm_array.gds layout/merge_fi
 	$(PYTHON) layout/merge_fingers.py build/extracted/sm_array.spice $@
 
 # MAIN JOB
-system: rtl
+# The system bench runs the controller in d_cosim and the drawn array's extraction.
+system: rtl layout
 	signoff sim signoff/skymargin.toml system --corner tt
 
 # FLOW
