@@ -59,6 +59,12 @@ model-linearity:
 model-yield:
 	$(PYTHON) model/records.py yield model/sm_model_tt.txt --out build/model
 
+# RECORDS
+# Outside CI: the host's conditions at tt, I_REF off its value or late and one pixel over range.
+.PHONY: records
+records: rtl layout
+	signoff sim benches/records/records.toml iref_tolerance iref_absent over_range --corner tt --out build/records
+
 # TESTS
 test:
 	$(PYTHON) -m pytest -q tests
