@@ -50,6 +50,12 @@ crossings:
 plots:
 	$(PYTHON) doc/plots.py --run build/signoff/skymargin --out doc/plots
 
+# RESULTS
+# The datasheet's results table from the report of the last whole sign-off run.
+.PHONY: results
+results:
+	$(PYTHON) doc/results.py --report build/signoff/skymargin/report.json --datasheet doc/datasheet.rst
+
 # MODEL RECORDS
 # Outside CI: long records on the real-number model with its typical parameters.
 .PHONY: model-linearity model-yield

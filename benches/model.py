@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import MeasurementError, parse_number, read_table  # noqa: E402
 from meas.mac_error import COLUMNS as POINT_COLUMNS, measure as mac_measure  # noqa: E402
@@ -210,25 +212,20 @@ def fit_sac(inputs, outputs):
 
 def linear_fit(xs, ys):
     """Least-squares (slope, intercept, worst residual)."""
-    n = len(xs)
-    if n < 2 or len(ys) != n:
+    xs, ys = numpy.asarray(xs, dtype=float), numpy.asarray(ys, dtype=float)
+    if len(xs) < 2 or ys.shape != xs.shape:
         raise BenchError("too few points for a line")
-    mean_x, mean_y = sum(xs) / n, sum(ys) / n
-    sxx = sum((x - mean_x) ** 2 for x in xs)
-    if sxx <= 0:
+    if numpy.ptp(xs) <= 0:
         raise BenchError("a line through points at one abscissa")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
-    intercept = mean_y - slope * mean_x
-    worst = max(abs(y - slope * x - intercept) for x, y in zip(xs, ys))
-    return slope, intercept, worst
+    slope, intercept = numpy.polyfit(xs, ys, 1)
+    worst = numpy.max(numpy.abs(ys - slope * xs - intercept))
+    return float(slope), float(intercept), float(worst)
 
 
 def interpolate(xs, ys, x):
-    for k in range(1, len(xs)):
-        if xs[k - 1] <= x <= xs[k]:
-            f = (x - xs[k - 1]) / (xs[k] - xs[k - 1])
-            return ys[k - 1] + f * (ys[k] - ys[k - 1])
-    raise BenchError(f"{x:g} lies outside the swept range {xs[0]:g} to {xs[-1]:g}")
+    if not xs[0] <= x <= xs[-1]:
+        raise BenchError(f"{x:g} lies outside the swept range {xs[0]:g} to {xs[-1]:g}")
+    return float(numpy.interp(x, xs, ys))
 
 
 # DECKS

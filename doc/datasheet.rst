@@ -204,8 +204,9 @@ Operating conditions
      - 0 to 2 uA
      - from a column source of at least 50 MOhm in parallel with 1 pF
    * - Reference current into IREF
-     - 1 uA
-     - simulated from a source of 100 MOhm in parallel with 1 pF
+     - 1 uA ±@IREF_TOL@%
+     - the host's requirement, see Host conditions; simulated from a source of 100 MOhm in
+       parallel with 1 pF
    * - Load on OUTP and on OUTN
      - 0.5 pF each, to VSS
      - the ADC's sampling capacitor
@@ -213,8 +214,8 @@ Operating conditions
      - 10 MHz
      - shared by ``sm_cal`` and the comparator gate
    * - Reset hold
-     - RST_N low for at least 10 us after the later of VDD reaching 90% of its final
-       value and IREF becoming valid
+     - RST_N low after the later of VDD reaching 90% of its final value and IREF becoming
+       valid, for the start-up time of the ``startup`` row with a margin (see Calibration)
      - the search reads only the comparator's own offset while the bias lines charge
    * - Inputs during calibration
      - every pixel at 0 A and every weight at code 0 while DONE is low
@@ -224,10 +225,19 @@ Operation
 ---------
 
 Once ``DONE`` is high, the host writes the weights on the W pins and applies the pixel
-currents. The ADC should sample ``V_OD`` no earlier than the settling time in the results
-table after the last change of a pixel current or a weight. The trim code holds until the
-next reset. The search runs once after each reset, so a later change of temperature or
-supply is not tracked.
+currents. The trim code holds until the next reset. The search runs once after each reset,
+so a later change of temperature or supply is not tracked.
+
+The ADC must wait before it samples ``V_OD``, and the wait depends on what changed last:
+
+- after a change of the pixel currents, the settling time of the ``settling`` row
+  (``settling.time_ns``). The locked 200 ns row is judged on this pixel step alone.
+- after a weight write, the weight-write time of the ``weight_step`` row
+  (``settling.weight_step_ns``), which is about four times longer. Every weight stepped from
+  -8 to +7 with every pixel at 2 uA and back takes @WS_TT@ ns at tt and @WS_SS@ ns at
+  ss_cold to come within 2% of the step, because the DAC cores run on units of about 10 nA.
+  The host should therefore write the weights of a frame before its pixels settle, not
+  between two samples.
 
 Calibration
 -----------
@@ -257,9 +267,41 @@ reset. Rising edges of CLK are counted from 0 after the release.
    * - 13
      - ``DONE`` high, ``CMP_EN`` low from then on
 
-Note that the start-up row is still open (see Pending). At ss_cold the bias currents take up
-to 14 us to settle after IREF arrives, longer than the 10 us reset hold above, so a search
-started 10 us after IREF at that corner can still see charging bias lines.
+``DONE`` marks the end of the search. It does not show that the selected code is valid,
+because the search also ends, and raises ``DONE``, when ``I_REF`` was absent (see Host
+conditions).
+
+The host holds ``RST_N`` low for the start-up time of the ``startup`` row
+(``startup.time_us``, the worst of every corner in the last whole sign-off run) plus a margin
+of @STARTUP_MARGIN@, counted from the later of VDD at 90% and ``I_REF`` valid.
+
+Host conditions
+---------------
+
+These runs record how the macro behaves when the host leaves its operating conditions. They
+are made by ``make records`` (``signoff sim benches/records/records.toml ... --corner tt``)
+outside CI, on the design named in the Results section's run table as run @RECRUN@.
+
+**Reference current.** The input stage's mid-scale of 1 uA is a copy of ``I_REF``, so an error
+of ``I_REF`` moves every ``x`` alike, and calibration at code-0 weights cannot see it. With
+every weight at -8, the output moves by @SHIFT_PER_PCT@% of full scale for each percent of
+``I_REF`` error after calibration (midpoint of the +4 and -4 points @SHIFT_HIGH@ mV at +20%
+and @SHIFT_LOW@ mV at -20%), and full scale itself changes by @FS_HIGH@% and @FS_LOW@%. The
+host must therefore hold ``I_REF`` within ±@IREF_TOL@% of 1 uA from calibration on, which
+keeps this shift under @IREF_SHIFT_BUDGET@% of full scale.
+
+**Reference absent at reset release.** If ``I_REF`` is missing when ``RST_N`` is released,
+both outputs sit near VDD (OUTP @OUTP_ABSENT@ V, OUTN @OUTN_ABSENT@ V), the comparator reads
+the same on every trial, and the search ends at code @ABSENT_CODE@. ``DONE`` still rises,
+@ABSENT_DONE@ us after the release. ``DONE`` therefore marks the end of the search, not a
+valid code. Once ``I_REF`` arrives, the output keeps @ABSENT_OFFSET_MV@ mV
+(@ABSENT_OFFSET_PCT@% of full scale) of offset until the next reset.
+
+**One pixel over range.** With one pixel at 3 uA (``x`` = 2) and its weight at -8, the
+output moves @OVER_GAIN@ times as far as at 2 uA, so it does not fold back. Cross-talk into
+the other three channels, taken with that channel's weight at 0, is @CROSSTALK@% of full
+scale. When the pixel returns to 1 uA the output is within 2% of the step after
+@OVER_RECOVERY@ ns, against @IN_RECOVERY@ ns from 2 uA.
 
 Results
 -------
@@ -289,6 +331,11 @@ into the spec/ folder of its ``--out`` folder.
        (note on the ADC load)
      - build/signoff/skymargin
 
+
+.. BEGIN RESULTS
+
+This table was written by hand from the runs named in its Run column. ``make results``
+(doc/results.py) replaces it with one generated from the report of a whole sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -502,6 +549,8 @@ into the spec/ folder of its ``--out`` folder.
      - ``sm_cal`` through the OpenROAD flow
      - R
      - met
+
+.. END RESULTS
 
 The offset before trim spans -14.8% to +19.7% signed over the 20 seeds of run R. Sample 16
 ends at code 31 with its residual inside the row, so the trim range has no margin on that

@@ -207,6 +207,144 @@ Cases from the second reading
      - ``stability.phase_margin_deg``
      - yes
 
+Findings on the first sign-off
+------------------------------
+
+The first whole sign-off run was read against the specification, and further runs were made
+at tt and ss_cold where a figure needed a cause (S1 to S11). A second reading of the revision,
+against the specification and the built netlists without simulation, corrected it (V1 to
+V5). "Exists" is yes where the test or run is in the project now, and "in progress" where
+it is being built for the revised array, input stage and weight DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 17 5
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - S1
+     - ``ripple`` at tt is 2.21% by an ``.ac`` split; ``VBC`` and ``IN`` move with VDD and
+       drive current through the column's 1 pF.
+     - serious
+     - No node that sets ``V(IN)`` takes an uncascoded current from VDD.
+     - ``ripple`` at every corner; the ``.ac`` split in the ripple note
+     - in progress
+   * - S2
+     - The remaining 1.86% comes from ``X-`` and the DAC pedestals, each a pMOS current from
+       VDD less copies of another kind.
+     - serious
+     - Both currents of every subtraction come through the same kind of path, cascoded.
+     - ``ripple`` at every corner
+     - in progress
+   * - S3
+     - ``settling`` at ss_cold is 303.7 ns, with an overshoot of 33 mV and tails of about
+       100 and 340 ns from each unit's own ``NC`` node.
+     - serious
+     - One ``NC`` line shared by the sixteen units, with one start-up path.
+     - ``settling.time_ns`` and ``settling.overshoot_mv`` at ss_cold on the redrawn array;
+       ``startup``; ``offset`` on 20 seeds
+     - overshoot figure: yes; redrawn array: in progress
+   * - S4
+     - ``h(0)`` is about 14.3 units, and the removal source exists only to take off
+       ``8*h(0)``, 21 uA for the array.
+     - serious
+     - Every branch level lowered alike, offsets refitted, the removal source shrunk, with
+       ``h(0)`` chosen together with settling.
+     - ``power`` at tt; ``sac``, ``mac`` and ``settling`` at ss_cold
+     - in progress
+   * - S5
+     - Every weight stepped from -8 to +7 with every pixel at 2 uA overshoots by 8% and
+       settles within 2% only after 1.1 us at tt, while the datasheet gave 244 ns.
+     - serious
+     - ``settling`` prints the weight-write time as a row of the project's own, and the
+       datasheet gives it.
+     - ``settling.weight_step_ns`` (row ``weight_step``) at every corner
+     - yes
+   * - S6
+     - 81 points in random order are within 0.2 points of ``mac.error_pct`` on average, but
+       single points reach 7.5% at ss_cold, and the 100 ns drift check misses them.
+     - serious
+     - ``mac`` compares each point with a sample 300 ns earlier and prints its worst point.
+     - ``mac.drift_pct`` and ``mac.worst_pct`` (rows ``mac_drift`` and ``mac_worst``) at
+       every corner
+     - yes
+   * - S7
+     - ``I_REF`` at ±20% after calibration shifts the output by about 20% of full scale with
+       every weight at -8, which calibration at code-0 weights cannot see.
+     - minor
+     - The datasheet states ``I_REF``'s tolerance as a requirement on the host, with the
+       shift per percent.
+     - ``make records`` (``iref_tolerance``) at tt
+     - yes
+   * - S8
+     - ``I_REF`` absent at reset release: the search ends at code 0, ``DONE`` rises, and the
+       output keeps about 21% of offset once ``I_REF`` arrives.
+     - minor
+     - The datasheet says that ``DONE`` marks the end of the search, not a valid code.
+     - ``make records`` (``iref_absent``) at tt
+     - yes
+   * - S9
+     - One pixel at 3 uA: no fold-back and no cross-talk, but the output recovers within 2%
+       only 0.54 us after the pixel returns to 1 uA.
+     - minor
+     - The datasheet gives the over-range behaviour and its recovery time.
+     - ``make records`` (``over_range``) at tt
+     - yes
+   * - S10
+     - ``make system`` on a fresh clone stops for want of the array's extraction.
+     - serious
+     - The ``system`` target builds the layout and its extraction as well as the controller.
+     - ``make system`` on a fresh clone
+     - yes
+   * - S11
+     - CI took 72 minutes on a shared machine; the last unloaded run took 25 minutes.
+     - minor
+     - CI stays within 30 minutes on 8 idle cores, and longer sweeps are make targets with
+       recorded results.
+     - CI wall time in each closing note
+     - at the next CI run
+   * - V1
+     - The weight DAC's drain junctions in the n-well inject supply ripple whatever the
+       cascode does, so the subtraction rule alone cannot reach 0.5%.
+     - fatal
+     - A ripple allotment per path at ss_cold; a standing floor of ``h`` in both DAC cores;
+       output cascodes in saturation at ss_cold.
+     - the ``.ac`` split per block and path; ``ripple`` at every corner
+     - in progress
+   * - V2
+     - The overshoot, not the ``NC`` tail, holds the pixel step at ss_cold, and halving
+       ``h(0)`` would make it larger.
+     - serious
+     - Bisect the overshoot first, and choose ``h(0)`` from a settling run at ss_cold.
+     - ``settling.time_ns`` and ``settling.overshoot_mv`` at ss_cold, extracted
+     - figure: yes; bisection: in progress
+   * - V3
+     - One ``NC`` diode ties every unit's C to the unmatched VSS drop across the array.
+     - serious
+     - A slice of the reference diode in every unit; VSS and ``IB`` wide enough for a spread
+       under 0.1 mV.
+     - ``offset`` on 20 seeds with the redrawn array; the recorded drop estimate
+     - in progress
+   * - V4
+     - Halving ``h(0)`` saves 18 to 20 uA by the netlist and leaves about 250 uW at tt, not
+       enough for 20 uW of margin under the 260 uW row.
+     - serious
+     - Power and settling budgeted together; the half-scale unit with a gain-16 copy as
+       the fallback.
+     - ``power`` at tt with ``settling`` at ss_cold on the same design
+     - in progress
+   * - V5
+     - Minor points of wording, and a host reset rule of 10 us with no margin over the
+       start-up limit.
+     - minor
+     - The host's reset rule follows the measured start-up time with a margin.
+     - ``settling.weight_step_ns`` at ss_cold; ``startup`` at every corner
+     - weight step: yes; start-up: in progress
+
 Planted faults
 --------------
 

@@ -164,13 +164,15 @@ def plot_mac(runs):
     return figure, "mac_transfer.png", sources
 
 
-def settling_edges(command_path):
-    match = re.search(r"--edges\s+(\S+)", read_text(command_path))
+def settling_edges(command_path, option="--edges"):
+    match = re.search(option + r"\s+(\S+)", read_text(command_path))
     if not match:
-        raise PlotError(f"{command_path}: no --edges in the post command")
+        if option == "--edges":
+            raise PlotError(f"{command_path}: no --edges in the post command")
+        return []
     fields = match.group(1).strip("'\"").split(",")
     try:
-        return [parse_number(field, "--edges") for field in fields]
+        return [parse_number(field, option) for field in fields]
     except MeasurementError as error:
         raise PlotError(f"{command_path}: {error}") from None
 
@@ -183,22 +185,24 @@ def plot_settling(runs):
         path = folder / "settling_wave.txt"
         columns = read_points(path, ["time", "vod"])
         edges = settling_edges(folder / "post.log.cmd")
+        every_edge = sorted(edges + settling_edges(folder / "post.log.cmd", "--weight-edges"))
         try:
-            times_ns = measure_settling(columns, edges, SETTLING_BAND)
+            results = dict(zip(every_edge, measure_settling(columns, every_edge, SETTLING_BAND)))
         except MeasurementError as error:
             raise PlotError(f"{path}: {error}") from None
         times, vods = columns["time"], columns["vod"]
         colour = COLOURS[corner]
         wave.plot([t * 1e6 for t in times], [v * 1e3 for v in vods], color=colour, linewidth=0.8, label=corner)
 
-        ends = edges[1:] + [times[-1]]
+        ends = every_edge[1:] + [times[-1]]
+        ends = [ends[every_edge.index(edge)] for edge in edges]
         for k, (start, end) in enumerate(zip(edges, ends)):
             initial, final = value_at(times, vods, start), value_at(times, vods, end)
             step = final - initial
             window = [(t, v) for t, v in zip(times, vods) if start <= t <= start + SETTLING_VIEW_NS[1] * 1e-9]
             after = [(t - start) * 1e9 for t, _ in window]
             residue = [(v - final) / abs(step) * 100 for _, v in window]
-            settled = times_ns[k]
+            settled = results[start][0]
             style = "-" if k == 0 else "--"
             detail.plot(after, residue, style, color=colour, linewidth=0.8,
                         label=f"{corner} edge {k + 1}, {settled:.0f} ns")

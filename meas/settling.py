@@ -1,6 +1,8 @@
 import argparse
 import sys
 
+import numpy
+
 from meas import MeasurementError, fail, parse_number, print_figures, read_table
 
 MIN_STEP = 1e-3
@@ -8,15 +10,7 @@ MIN_STEP = 1e-3
 
 def value_at(times, values, instant):
     """Linear interpolation of values at an instant inside the data."""
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= instant:
-            low = middle
-        else:
-            high = middle
-    fraction = (instant - times[low]) / (times[high] - times[low])
-    return values[low] + fraction * (values[high] - values[low])
+    return float(numpy.interp(instant, times, values))
 
 
 def check_waveform(times, values):
