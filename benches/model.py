@@ -10,13 +10,12 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import MeasurementError, parse_number, read_table  # noqa: E402
+from meas.grid import grid_points  # noqa: E402,F401
 from meas.mac_error import COLUMNS as POINT_COLUMNS, measure as mac_measure  # noqa: E402
 
 CHANNELS = 4
 TRIM_CODES = 32
 WEIGHT_CODES = list(range(-8, 8))
-GRID_LEVELS = 9
-CODES_OF_GRID = [-8, -6, -4, -2, 0, 2, 4, 6, 7]
 SAC_STEP_UA = 0.02
 SAC_TOP_UA = 1.1
 SAC_FIT_TOP_UA = 1.05
@@ -33,18 +32,6 @@ FIT_RESTARTS = 4
 
 class BenchError(Exception):
     pass
-
-
-# GRID
-def grid_points():
-    """The full-scale points and the 81-point grid of the mac bench, as (role, pixels in A, codes)."""
-    points = [(1, [0.0] * 4, [-8] * 4), (-1, [2e-6] * 4, [-8] * 4)]
-    for a in range(GRID_LEVELS):
-        for b in range(GRID_LEVELS):
-            xa, xb = 0.25e-6 * a, 0.25e-6 * b
-            wa, wb = CODES_OF_GRID[a], CODES_OF_GRID[b]
-            points.append((0, [xa, xb, xa, xb], [wb, wa, wb, wa]))
-    return points
 
 
 def point_key(pixels, codes):

@@ -4,11 +4,11 @@ import helpers
 from helpers import figures
 
 from meas import read_table
+from meas.grid import WEIGHT_CODES as CODES
 from meas.mac_error import COLUMNS, measure
 
 ROOT = helpers.ROOT
 CASES = helpers.CASES
-CODES = [-8, -6, -4, -2, 0, 2, 4, 6, 7]
 
 
 def run(*args):
