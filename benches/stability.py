@@ -125,44 +125,8 @@ def code_bits(code):
     return [(unsigned >> bit) & 1 for bit in range(4)]
 
 
-def deck(root, header, cells, vdd, with_array):
-    lines = [
-        "skymargin loop gain by the Tian method",
-        f".include {header}",
-        f".include {cells}",
-    ]
-    if not with_array:
-        lines.append(f".include {root}/spice/sm_array.spice")
-    lines += [
-        f".include {root}/spice/skymargin.spice",
-        "",
-        "vdd VDD 0 {vdd}",
-        "iref 0 IREF DC 1u",
-        "riref IREF 0 100meg",
-        "ciref IREF 0 1p",
-    ]
-    for k in range(4):
-        lines += [f"ipix{k} 0 IN{k} DC 0", f"rcol{k} IN{k} 0 50meg", f"ccol{k} IN{k} 0 1p"]
-    lines += [f"vbit{b} B{b} 0 0" for b in range(4)]
-    lines += [
-        "vlow LOW 0 0",
-        "vhigh HIGH 0 {vdd}",
-        "vdone DONE 0 {vdd}",
-        "vclk CLK 0 {vdd}",
-        "ven CMP_EN 0 0",
-        "xdut VDD 0 IREF IN0 IN1 IN2 IN3 " + "B0 B1 B2 B3 " * 4
-        + "LOW LOW LOW LOW HIGH DONE CLK CMP_EN CMP OUTP OUTN skymargin",
-        "xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6",
-        "xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6",
-        "",
-        ".save " + " ".join(f"v({node}) i(v.{path}.v{probe_name(cut)})"
-                            for _, path, cut, node, _ in LOOPS),
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        "set wr_vecnames",
-        "set wr_singlescale",
-    ]
+def point_lines(vdd):
+    lines = []
     for pixel, code in EVERY_POINT:
         lines += [f"alter ipix{k} dc = {pixel:g}" for k in range(4)]
         lines += [f"alter vbit{b} dc = {vdd * bit:g}" for b, bit in enumerate(code_bits(code))]
@@ -184,8 +148,22 @@ def deck(root, header, cells, vdd, with_array):
                 f"alter @i.{inject}[acmag] = 0",
                 "destroy all",
             ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines
+
+
+# The deck's points depend on which loops reach them, which .param cannot carry, so the
+# include paths, the saved vectors and the control lines of each point are filled in here.
+def deck(root, header, cells, vdd, with_array):
+    text = (root / "benches" / "stability_tian.sp").read_text()
+    array = "* sm_array from the configured netlist" if with_array else f".include {root}/spice/sm_array.spice"
+    save = ".save " + " ".join(f"v({node}) i(v.{path}.v{probe_name(cut)})" for _, path, cut, node, _ in LOOPS)
+    filled = {"$HEADER": str(header), "$CELLS": str(cells), "$ARRAY": array, "$ROOT": str(root),
+              "$SAVE": save, "$POINTS": "\n".join(point_lines(vdd))}
+    for marker, value in filled.items():
+        if marker not in text:
+            raise BenchError(f"stability_tian.sp: no {marker} to fill")
+        text = text.replace(marker, value)
+    return text
 
 
 def data_stem(loop, pixel, code):
