@@ -216,89 +216,11 @@ def interpolate(xs, ys, x):
 
 
 # DECKS
-def bit_expression(value, k):
-    return f"(floor(({value} + 0.5)/{2 ** k}) - 2*floor(({value} + 0.5)/{2 ** (k + 1)}))"
-
-
-def supply_and_bias(header, netlist):
-    return [
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "* SUPPLY AND REFERENCE",
-        "vdd VDD 0 {vdd}",
-        "iref 0 IREF DC 1u",
-        "riref IREF 0 100meg",
-        "ciref IREF 0 1p",
-        "xbias VDD 0 IREF IB_IN0 IB_IN1 IB_IN2 IB_IN3 IB_DAC0 IB_DAC1 IB_DAC2 IB_DAC3 IB_ARR IB_TRIM sm_bias",
-        "",
-    ]
-
-
 def block_names():
     names = ["v(INDEX)", "v(WCODE)", "i(vtrimp)", "i(vtrimn)"]
     for k in range(CHANNELS):
         names += [f"i(v{node}_{k})" for node in ("xp1", "xp2", "xn1", "xn2", "wp1", "wp2", "wn1", "wn2")]
     return names
-
-
-def block_deck(header, netlist, vdd, hold_unit, hold_output):
-    lines = ["skymargin model characterisation of the bias, input, weight DAC and trim blocks"]
-    lines += supply_and_bias(header, netlist)
-    lines += [
-        "* SWEEP INDEX",
-        "* Index k sets the trim code k, the pixel current 2 uA * k/31 and the weight code",
-        "* (k + 8) mod 16 - 8, so that one sweep visits every code of both DACs twice.",
-        "vindex INDEX 0 0",
-        "rindex INDEX 0 1meg",
-        "bweight WCODE 0 V = v(INDEX) - 16*floor((v(INDEX) + 8.5)/16)",
-        "rweight WCODE 0 1meg",
-    ]
-    lines += [f"bw{b} B{b} 0 V = {vdd}*{bit_expression('v(WCODE) + 16*(v(WCODE) < -0.5)', b)}"
-              for b in range(4)]
-    lines += [f"bt{b} T{b} 0 V = {vdd}*{bit_expression('v(INDEX)', b)}" for b in range(5)]
-    lines += ["vdone DONE 0 {vdd}", ""]
-
-    lines += ["* INPUT STAGES AND WEIGHT DACS, OUTPUTS HELD AT THE UNIT INPUT VOLTAGE"]
-    for k in range(CHANNELS):
-        lines += [
-            f"bpix{k} 0 IN{k} I = 2e-6*v(INDEX)/31",
-            f"rcol{k} IN{k} 0 50meg",
-            f"ccol{k} IN{k} 0 1p",
-            f"xin{k} VDD 0 IN{k} IB_IN{k} XP1_{k} XP2_{k} XN1_{k} XN2_{k} sm_input",
-            f"xdac{k} VDD 0 B0 B1 B2 B3 IB_DAC{k} WP1_{k} WP2_{k} WN1_{k} WN2_{k} sm_wdac",
-        ]
-        for node in ("xp1", "xp2", "xn1", "xn2", "wp1", "wp2", "wn1", "wn2"):
-            lines.append(f"v{node}_{k} {node.upper()}_{k} 0 {hold_unit:.4f}")
-    lines += [
-        "",
-        "* ARRAY BIAS",
-        "* A copy of the array's bias diode carries IB_ARR.",
-        "xparr IB_ARR IB_ARR VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6",
-        "",
-        "* TRIM, OUTPUTS HELD AT THE CALIBRATION COMMON MODE",
-        "xtrim VDD 0 T0 T1 T2 T3 T4 DONE IB_TRIM TRIMP TRIMN sm_trim",
-        f"vtrimp TRIMP 0 {hold_output:.4f}",
-        f"vtrimn TRIMN 0 {hold_output:.4f}",
-        "",
-    ]
-    vectors = " ".join(block_names())
-    lines += [
-        f".save {vectors}",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "option numdgt=9",
-        "dc vindex 0 31 1",
-        f"wrdata blocks_done.txt {vectors}",
-        "alter vdone dc = 0",
-        "dc vindex 0 31 1",
-        f"wrdata blocks_search.txt {vectors}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
 
 
 def unit_array(root):
@@ -311,105 +233,20 @@ def unit_array(root):
     return renamed
 
 
-def unit_deck(header, netlist, hold_output):
-    lines = ["skymargin model characterisation of the S-AC unit, the loads and the output node"]
-    lines += supply_and_bias(header, netlist)
-    lines += [f"vhold{k} {node} 0 {hold_output:.4f}" for k, node in enumerate(
-        ["IB_IN0", "IB_IN1", "IB_IN2", "IB_IN3", "IB_DAC0", "IB_DAC1", "IB_DAC2", "IB_DAC3", "IB_TRIM"])]
-    lines += [
-        "",
-        "* S-AC UNIT IN THE ARRAY",
-        "* Unit 0 (input A0PP, output OUTN) is swept while the other fifteen hold a fixed input, so",
-        "* its output is I(OUTN) less 7/8 of I(OUTP). The array carries its own bias chain.",
-        f".param afixed={SAC_FIXED_UA:g}u",
-        "isweep A0PP 0 DC 0",
-    ]
-    inputs = [f"A{k}{pair}" for k in range(CHANNELS) for pair in ("PP", "NN", "PN", "NP")]
-    lines += [f"ifix{n} {node} 0 DC {{afixed}}" for n, node in enumerate(inputs) if node != "A0PP"]
-    lines += [
-        f"vsacp SACP 0 {hold_output:.4f}",
-        f"vsacn SACN 0 {hold_output:.4f}",
-        "xarray VDD 0 " + " ".join(inputs) + " IB_ARR SACP SACN model_unit_array",
-        "",
-        "* LOAD AND OUTPUT CAPACITANCE",
-        "* One load string carries a swept current. The output node's capacitance is read at",
-        "* 1 MHz from the ADC capacitor, a second string and the comparator input in reset.",
-        "xrl1 VDD RL1 0 sky130_fd_pr__res_high_po w=1 l=29.6",
-        "xrl2 RL1 RL2 0 sky130_fd_pr__res_high_po w=1 l=29.6",
-        "xrl3 RL2 RL3 0 sky130_fd_pr__res_high_po w=1 l=29.6",
-        "xrl4 RL3 RLB 0 sky130_fd_pr__res_high_po w=1 l=29.6",
-        "iload RLB 0 DC 10u",
-        f"vcap CAPN 0 DC {hold_output:.4f} AC 1",
-        f"vcapm CAPM 0 {hold_output:.4f}",
-        "xcadc CAPN 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6",
-        "xcl1 VDD CL1 0 sky130_fd_pr__res_high_po w=1 l=29.6",
-        "xcl2 CL1 CL2 0 sky130_fd_pr__res_high_po w=1 l=29.6",
-        "xcl3 CL2 CL3 0 sky130_fd_pr__res_high_po w=1 l=29.6",
-        "xcl4 CL3 CAPN 0 sky130_fd_pr__res_high_po w=1 l=29.6",
-        "vclkc CLKC 0 0",
-        "xcomp VDD 0 CAPN CAPM CLKC COMPOUT sm_comp",
-        "",
-        ".save v(A0PP) i(vsacp) i(vsacn) v(RLB) v(VDD) i(vcap)",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "option numdgt=9",
-        f"dc isweep 0 {SAC_TOP_UA:g}u {SAC_STEP_UA:g}u",
-        "wrdata sac.txt v(A0PP) i(vsacp) i(vsacn)",
-        f"dc iload 0 {LOAD_TOP_UA:g}u {LOAD_STEP_UA:g}u",
-        "wrdata loads.txt v(VDD) v(RLB)",
-        f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
-        "wrdata capacitance.txt i(vcap)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+# The plain decks benches/model_unit.sp, model_blocks.sp and model_comparator.sp take their
+# includes and operating voltages from model_setup.spi, written here beside them.
+def write_setup(folder, header, netlist, **voltages):
+    lines = [f".include {header}", f".include {netlist}",
+             f".param afixed={SAC_FIXED_UA:g}u span={COMPARATOR_SPAN_MV:g}m"]
+    lines += [f".param {name}={value:.4f}" for name, value in voltages.items()]
+    lines += [f".csparam sac_top={SAC_TOP_UA:g}u", f".csparam sac_step={SAC_STEP_UA:g}u",
+              f".csparam load_top={LOAD_TOP_UA:g}u", f".csparam load_step={LOAD_STEP_UA:g}u",
+              f".csparam cap_frequency={CAP_FREQUENCY:g}"]
+    (folder / "model_setup.spi").write_text("\n".join(lines) + "\n")
 
 
-def comparator_deck(header, netlist, vcm):
-    return "\n".join([
-        "skymargin model characterisation of the comparator trip point",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "* The inputs ramp through the trip point at 2 mV/us behind the loads' resistance and",
-        "* the ADC capacitance, and the comparator decides at 10 MHz.",
-        f".param vcm={vcm:.4f}",
-        f".param span={COMPARATOR_SPAN_MV:g}m",
-        ".param tstart=1u",
-        ".param tramp=10u",
-        "vdd VDD 0 {vdd}",
-        "vsp SRCP 0 PWL(0 {vcm - span/2} {tstart} {vcm - span/2} {tstart + tramp} {vcm + span/2})",
-        "vsn SRCN 0 PWL(0 {vcm + span/2} {tstart} {vcm + span/2} {tstart + tramp} {vcm - span/2})",
-        "xrp SRCP INP 0 sky130_fd_pr__res_high_po w=0.35 l=36.8",
-        "xrn SRCN INN 0 sky130_fd_pr__res_high_po w=0.35 l=36.8",
-        "xcp INP 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6",
-        "xcn INN 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6",
-        "vck CLKIN 0 PULSE({vdd} 0 50n 1n 1n 49n 100n)",
-        "xinv CLKIN 0 0 VDD VDD CLKC sky130_fd_sc_hd__inv_1",
-        "xdut VDD 0 INP INN CLKC OUT sm_comp",
-        "cload OUT 0 5f",
-        ".ic v(xdut.q)=0 v(xdut.qb)={vdd}",
-        ".save v(OUT) v(INP) v(INN)",
-        ".control",
-        "set num_threads=1",
-        "tran 0.5n 11.05u",
-        "let half = vecmax(v(OUT))/2",
-        "meas tran t_high when v(OUT)=$&half rise=1 from=1.02u",
-        "let vd = v(INP) - v(INN)",
-        "let t_eval = floor((t_high - 50n)/100n)*100n + 50n",
-        "let t_before = t_eval - 1n",
-        "let t_prior = t_eval - 101n",
-        "meas tran v_high find vd at=$&t_before",
-        "meas tran v_low find vd at=$&t_prior",
-        "meas tran out_before find v(OUT) at=$&t_eval",
-        "let trip_mv = (v_high + v_low)/2*1000",
-        "echo \"trip_mv = $&trip_mv\"",
-        "echo \"out_before_v = $&out_before\"",
-        ".endc",
-        ".end",
-    ]) + "\n"
+def copy_deck(root, folder, name):
+    (folder / name).write_text((root / "benches" / name).read_text())
 
 
 def transistor_deck(root, header, netlist, with_array):
@@ -675,12 +512,15 @@ def main():
         # The unit runs first, because its input voltage and the calibration common mode
         # set the voltages at which the other blocks' outputs are held.
         hold_output = vdd - OUTPUT_DROP_V
-        (folder / "model_unit.sp").write_text(unit_deck(header, cells, hold_output))
+        write_setup(folder, header, cells, hold_output=hold_output)
+        copy_deck(root, folder, "model_unit.sp")
         finish(ngspice(folder, "model_unit.sp"), folder, "model_unit.log")
         unit_input, common_mode = operating_voltages(folder, vdd, hold_output)
 
-        (folder / "model_blocks.sp").write_text(block_deck(header, cells, vdd, unit_input, common_mode))
-        (folder / "model_comparator.sp").write_text(comparator_deck(header, cells, common_mode))
+        write_setup(folder, header, cells, hold_output=hold_output, unit_input=unit_input,
+                    common_mode=common_mode)
+        copy_deck(root, folder, "model_blocks.sp")
+        copy_deck(root, folder, "model_comparator.sp")
         runs.append(ngspice(folder, "model_blocks.sp"))
         comparator_output = finish(ngspice(folder, "model_comparator.sp"), folder, "model_comparator.log")
         finish(runs[1], folder, "model_blocks.log")
