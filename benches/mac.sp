@@ -1,6 +1,7 @@
 skymargin multiply-accumulate grid after a trim search, point by point in one transient
 .include $ROOT/spice/sm_array.spice
 .include $ROOT/spice/skymargin.spice
+.include $ROOT/benches/mac_grid.inc
 
 * The whole macro needs about 10 s for an operating point and loses Newton convergence on
 * every DC sweep step, so each point is held in a transient until V_OD has settled and is
@@ -32,8 +33,8 @@ ciref IREF 0 1p
 .func gr(n) {n > 2.5 ? n - 3 - 9*ga(n) : 0}
 .func gb(n) {ga(n) - 2*floor(ga(n)/2) > 0.5 ? 8 - gr(n) : gr(n)}
 .func pt(m) {m < -0.5 ? 0 : (m < 2.5 ? 2 : (m < 5.5 ? 1 : m - 3))}
-.func pix(g, n) {n > 2.5 ? 0.25e-6*g : (n > 1.5 ? 2e-6 : 0)}
-.func cw(g, n) {n > 2.5 ? 2*g - 8 - (g > 7.5 ? 1 : 0) : (n > 0.5 ? -8 : 0)}
+.func pix(g, n) {n > 2.5 ? grid_pixel(g) : (n > 1.5 ? 2e-6 : 0)}
+.func cw(g, n) {n > 2.5 ? grid_code(g) : (n > 0.5 ? -8 : 0)}
 .func uns(c) {c + (c < -0.5 ? 16 : 0)}
 .func b0(u) {floor(u + 0.5) - 2*floor((u + 0.5)/2)}
 .func b1(u) {floor((u + 0.5)/2) - 2*floor((u + 0.5)/4)}
@@ -165,10 +166,10 @@ while k < 83
   let a = (n gt 2.5)*floor((n - 2.5)/9)
   let b = (n gt 2.5)*(n - 3 - 9*a)
   let b = b + (a - 2*floor(a/2))*(8 - 2*b)
-  let xa = (n gt 2.5)*0.25e-6*a + (n gt 1.5)*(n lt 2.5)*2e-6
-  let xb = (n gt 2.5)*0.25e-6*b + (n gt 1.5)*(n lt 2.5)*2e-6
-  let wb = (n gt 2.5)*(2*b - 8 - (b gt 7.5)) - (n lt 2.5)*8
-  let wa = (n gt 2.5)*(2*a - 8 - (a gt 7.5)) - (n lt 2.5)*8
+  let xa = (n gt 2.5)*grid_pixel_$&a + (n gt 1.5)*(n lt 2.5)*2e-6
+  let xb = (n gt 2.5)*grid_pixel_$&b + (n gt 1.5)*(n lt 2.5)*2e-6
+  let wb = (n gt 2.5)*grid_code_$&b - (n lt 2.5)*8
+  let wa = (n gt 2.5)*grid_code_$&a - (n lt 2.5)*8
   echo "$&role $&xa $&xb $&xa $&xb $&wb $&wa $&wb $&wa $&vod $&step" >> mac_points.txt
   let k = k + 1
 end

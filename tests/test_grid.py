@@ -44,3 +44,10 @@ def eval_ternary(expression, g):
             return int(first.strip())
         text = remainder.strip()[1:-1].strip()
     return int(text)
+
+
+def test_mac_deck_takes_the_include():
+    deck = (ROOT / "benches" / "mac.sp").read_text()
+    assert ".include $ROOT/benches/mac_grid.inc" in deck
+    assert "0.25e-6" not in deck
+    assert "grid_code(g)" in deck and "grid_code_$&a" in deck
