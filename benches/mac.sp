@@ -33,8 +33,8 @@ ciref IREF 0 1p
 .func gr(n) {n > 2.5 ? n - 3 - 9*ga(n) : 0}
 .func gb(n) {ga(n) - 2*floor(ga(n)/2) > 0.5 ? 8 - gr(n) : gr(n)}
 .func pt(m) {m < -0.5 ? 0 : (m < 2.5 ? 2 : (m < 5.5 ? 1 : m - 3))}
-.func pix(g, n) {n > 2.5 ? grid_pixel(g) : (n > 1.5 ? 2e-6 : 0)}
-.func cw(g, n) {n > 2.5 ? grid_code(g) : (n > 0.5 ? -8 : 0)}
+.func pix(g, n) {n > 2.5 ? (grid_pixel(g)) : (n > 1.5 ? 2e-6 : 0)}
+.func cw(g, n) {n > 2.5 ? (grid_code(g)) : (n > 0.5 ? -8 : 0)}
 .func uns(c) {c + (c < -0.5 ? 16 : 0)}
 .func b0(u) {floor(u + 0.5) - 2*floor((u + 0.5)/2)}
 .func b1(u) {floor((u + 0.5)/2) - 2*floor((u + 0.5)/4)}

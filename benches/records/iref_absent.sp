@@ -98,8 +98,9 @@ let hold = 1000
 let hold_early = 3000
 let plus = 1000
 let minus = 1000
-meas tran outp find v(OUTP) at=$&tarrive
-meas tran outn find v(OUTN) at=$&tarrive
+let sample = tarrive - 2n
+meas tran outp find v(OUTP) at=$&sample
+meas tran outn find v(OUTN) at=$&sample
 let sample = tlate - 2n
 meas tran hold find vod at=$&sample
 let sample = tlate - 1u
