@@ -291,16 +291,19 @@ gives to residual offset. Calibration was made at 1 uA, and the windows were 1.5
 
 **Reference absent at reset release.** If ``I_REF`` is missing when ``RST_N`` is released,
 both outputs sit near VDD (OUTP @OUTP_ABSENT@ V, OUTN @OUTN_ABSENT@ V), the comparator reads
-the same on every trial, and the search ends at code @ABSENT_CODE@. ``DONE`` still rises,
-@ABSENT_DONE@ us after the release. ``DONE`` therefore marks the end of the search, not a
-valid code. Once ``I_REF`` arrives, the output keeps @ABSENT_OFFSET_MV@ mV
-(@ABSENT_OFFSET_PCT@% of full scale) of offset until the next reset.
+the same on every trial, and the search ends at code 0. ``DONE`` still rises,
+1.35 us after the release. ``DONE`` therefore marks the end of the search, not a
+valid code. Once ``I_REF`` arrives, the output keeps 66.3 mV (measured 16 us after it arrives,
+21.4% of full scale) of offset until the next reset.
 
 **One pixel over range.** With one pixel at 3 uA (``x`` = 2) and its weight at -8, the
-output moves @OVER_GAIN@ times as far as at 2 uA, so it does not fold back. Cross-talk into
-the other three channels, taken with that channel's weight at 0, is @CROSSTALK@% of full
-scale. When the pixel returns to 1 uA the output is within 2% of the step after
-@OVER_RECOVERY@ ns, against @IN_RECOVERY@ ns from 2 uA.
+output moves 1.65 times as far from its level at 1 uA as at 2 uA. The input stage compresses
+past full scale but does not fold back. Cross-talk into the other three channels, read as
+the change of ``V_OD`` when that pixel goes from 1 to 3 uA with its own weight at 0 and the
+other channels at 2 uA and weight -8, is 0.071% of full scale. When the pixel returns from
+3 uA to 1 uA, the output is within 2% of that step after 742 ns, against 309 ns for a return
+from 2 uA (2% of each step, the ``settling`` row's rule). Full scale in this run was read
+as four times one channel's step, 307 mV.
 
 Results
 -------
