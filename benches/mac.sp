@@ -166,6 +166,10 @@ while k < 83
   let a = (n gt 2.5)*floor((n - 2.5)/9)
   let b = (n gt 2.5)*(n - 3 - 9*a)
   let b = b + (a - 2*floor(a/2))*(8 - 2*b)
+
+  * A product with a false test can give -0, which would not name a grid vector.
+  let a = abs(a)
+  let b = abs(b)
   let xa = (n gt 2.5)*grid_pixel_$&a + (n gt 1.5)*(n lt 2.5)*2e-6
   let xb = (n gt 2.5)*grid_pixel_$&b + (n gt 1.5)*(n lt 2.5)*2e-6
   let wb = (n gt 2.5)*grid_code_$&b - (n lt 2.5)*8
