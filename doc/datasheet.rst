@@ -403,19 +403,19 @@ This table was written by hand from the runs named in its Run column. ``make res
    * - ``mac_worst`` (``mac.worst_pct``), worst point of the grid
      - ≤ 6%
      - 2.93%
-     - @MACWORST_SS@%
-     - @MACWORST_FF@%
+     - 4.18%
+     - 3.53%
      - extracted array
      - W
      - met
    * - ``mac_drift`` (``mac.drift_pct``), change over the last 300 ns of a window
      - ≤ 2%
      - 2.26%
-     - @MACDRIFT_SS@%
-     - @MACDRIFT_FF@%
+     - 2.08%
+     - 2.35%
      - extracted array
      - W
-     - @MACDRIFT_STATUS@
+     - missed (note on MAC drift)
    * - ``full_scale`` (``mac.full_scale_mv``)
      - 270 to 330 mV at tt
      - 309.0 mV

@@ -1,17 +1,18 @@
 # mac: points still moving at the end of their 600 ns windows
 
-The `mac` bench compares each point with a sample 300 ns earlier in the same window (note on the DC convergence of the MAC grid). On the present design the largest change is above the 2% row `mac_drift` at tt, while the mean and the worst point are well inside their rows.
+The `mac` bench compares each point with a sample 300 ns earlier in the same window (note on the DC convergence of the MAC grid). On the present design the largest change is above the 2% row `mac_drift` at every corner, while the mean and the worst point are inside their rows. The mean, full scale and worst point match run R at each corner.
 
 | Corner | `mac.error_pct` | `mac.worst_pct` (row at most 6) | `mac.drift_pct` (row at most 2) | `mac.drift_mv` | `mac.full_scale_mv` |
 |---|---|---|---|---|---|
 | tt | 0.91 | 2.93 | 2.26 | 6.99 | 309.0 |
-@MACROWS@
+| ss_cold | 1.30 | 4.18 | 2.08 | 6.74 | 324.8 |
+| ff_hot | 1.10 | 3.53 | 2.35 | 6.38 | 271.8 |
 
-Each figure comes from `signoff sim signoff/skymargin.toml mac --corner X` on the design of 81da5bc, with the bench of 3a4d98b at tt and of @MACCOMMIT@ at ss_cold and ff_hot (the same stimulus, with the grid taken from its generated include).
+Each figure comes from `signoff sim signoff/skymargin.toml mac --corner X` on the design of 81da5bc, with the bench of 3a4d98b at tt and of ca38215 at ss_cold and ff_hot (the same stimulus, with the grid taken from its generated include).
 
 ## Cause
 
-At tt the three largest drifts (6.7 to 7.0 mV) follow the grid's first step of one index, from level 0 to level 1, which moves a pair of channels from weight -8 to -6 and the other pair from 0 to 0.25 uA, while the unchanged inputs sit at a range end (0 or 2 uA, weight -8 or +7). At code -8 one core of each weight DAC carries no steered unit, and leaving that code is the slow edge of the weight write as well (1000 ns from -8 to +7 against 447 ns back at tt, note on weight-write settling). We have not bisected it further. It agrees with V1 in the review table, which gives both DAC cores a standing floor of `h` so that their loops stay fast at every code.
+At tt and ff_hot the three largest drifts (6.2 to 7.0 mV) follow the grid's first step of one index, from level 0 to level 1, which moves a pair of channels from weight -8 to -6 and the other pair from 0 to 0.25 uA, while the unchanged inputs sit at a range end (0 or 2 uA, weight -8 or +7). At ss_cold that step comes second (6.73 mV), behind a step of one pair from weight +2 to 0 with its pixels from 1.25 to 1 uA (6.74 mV). At code -8 one core of each weight DAC carries no steered unit, and leaving that code is the slow edge of the weight write as well (1000 ns from -8 to +7 against 447 ns back at tt, note on weight-write settling). We have not bisected it further. It agrees with V1 in the review table, which gives both DAC cores a standing floor of `h` so that their loops stay fast at every code.
 
 ## Fix
 
