@@ -2,10 +2,10 @@ import argparse
 import sys
 
 from meas import MeasurementError, fail, print_figures, read_table
+from meas.grid import CODE_FULL_SCALE, PIXEL_MAX
 
 CHANNELS = 4
 PIXEL_MID = 1e-6  # x = I_pix / 1 uA - 1
-PIXEL_MAX = 2e-6
 CODE_MIN = -8
 CODE_MAX = 7
 INTEGER_TOLERANCE = 1e-6
@@ -18,7 +18,7 @@ WEIGHTS = [f"w{k}" for k in range(CHANNELS)]
 COLUMNS = ["role"] + PIXELS + WEIGHTS + ["vod"]
 
 # Full-scale points: pixel current and weight code on every channel
-FULL_SCALE_INPUTS = {1: (0.0, -8), -1: (PIXEL_MAX, -8)}
+FULL_SCALE_INPUTS = {1: (0.0, CODE_FULL_SCALE), -1: (PIXEL_MAX, CODE_FULL_SCALE)}
 
 
 def as_integer(value, what, row):
