@@ -90,17 +90,18 @@ end
 * OUTPUT AFTER ARRIVAL
 * The calibration point is sampled at the end of its hold and 1 us earlier, then the +4
 * and -4 points at the end of their windows. A failed meas keeps its old value, so every
-* sample starts from a 1 kV mark that no output can reach.
+* sample starts from a 1 kV mark that no output can reach. A result named like a node
+* (outp) would hide v(OUTP) from later measures.
 let vod = v(OUTP) - v(OUTN)
-let outp = 1000
-let outn = 1000
+let outp_absent = 1000
+let outn_absent = 1000
 let hold = 1000
 let hold_early = 3000
 let plus = 1000
 let minus = 1000
 let sample = tarrive - 2n
-meas tran outp find v(OUTP) at=$&sample
-meas tran outn find v(OUTN) at=$&sample
+meas tran outp_absent find v(OUTP) at=$&sample
+meas tran outn_absent find v(OUTN) at=$&sample
 let sample = tlate - 2n
 meas tran hold find vod at=$&sample
 let sample = tlate - 1u
@@ -109,8 +110,8 @@ let sample = tlate + twindow - 2n
 meas tran plus find vod at=$&sample
 let sample = tlate + 2*twindow - 2n
 meas tran minus find vod at=$&sample
-let largest = abs(outp)
-foreach value outn hold hold_early plus minus
+let largest = abs(outp_absent)
+foreach value outn_absent hold hold_early plus minus
   if abs($value) gt largest
     let largest = abs($value)
   end
@@ -129,8 +130,8 @@ let drift_mv = 1000*abs(hold - hold_early)
 echo "done_after_us = $&t_done_us"
 echo "cal_cycles = $&cal_cycles"
 echo "trim_code = $&trim_code"
-echo "outp_absent_v = $&outp"
-echo "outn_absent_v = $&outn"
+echo "outp_absent_v = $&outp_absent"
+echo "outn_absent_v = $&outn_absent"
 echo "offset_mv = $&offset_mv"
 echo "offset_pct = $&offset_pct"
 echo "full_scale_mv = $&fs_mv"
