@@ -290,7 +290,7 @@ gives to residual offset. Calibration was made at 1 uA, and the windows were 1.5
 (the largest change over their last 300 ns was 3.1 mV).
 
 **Reference absent at reset release.** If ``I_REF`` is missing when ``RST_N`` is released,
-both outputs sit at VDD (1.800 V each in the run's initial transient solution at 1.8 V), the
+both outputs sit at VDD (1.800 V each just before ``I_REF`` arrives, at a VDD of 1.8 V), the
 comparator reads the same on every trial, and the search ends at code 0. ``DONE`` still
 rises, 1.35 us (14 cycles) after the release. ``DONE`` therefore marks the end of the search, not a
 valid code. Once ``I_REF`` arrives, the output keeps 66.3 mV (measured 16 us after it arrives,
