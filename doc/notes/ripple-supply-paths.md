@@ -1,8 +1,86 @@
-# ripple: which nodes carry the 1 MHz supply ripple
+# ripple: supply paths and their allotments
+
+Supply ripple is a gain change. The `ripple` row puts 50 mV peak-to-peak at 1 MHz on VDD and reads the peak-to-peak change of `V_OD` after two periods, and it reads about a hundred times more at full-scale output than at zero. We split it with an `.ac` copy of the deck, `benches/ripple_ac.sp`, which gives each block of the top level its own supply source and applies AC 1 to one source at a time at 1 MHz. A gain of |H| there is 0.05 |H| peak-to-peak in the transient, which the deck prints as a percentage of its own full scale. It runs outside CI:
+
+```
+signoff sim CONFIG ripple_ac --corner ss_cold
+```
+
+where CONFIG includes `signoff/skymargin.toml` and adds a `[[bench]]` entry for the deck.
+
+## Split by block
+
+Design 81da5bc, extracted array. Point A is the transient deck's full-scale point (every pixel at 0 A, every weight at -8), point B has every pixel at 2 uA and point Z is zero output (every weight at 0). Each figure is the peak-to-peak `V_OD` as a percentage of full scale with only that block's supply rippling.
+
+| Block under ripple | A, tt | B, tt | Z, tt | A, ss_cold | B, ss_cold | Z, ss_cold |
+|---|---|---|---|---|---|---|
+| sm_array (units, unit bias, loads) | 1.41 | 1.16 | 0.063 | 1.87 | 1.99 | 0.068 |
+| four sm_input | 0.99 | 0.98 | 0.001 | 1.06 | 1.07 | 0.002 |
+| four sm_wdac | 0.92 | 0.91 | 0.044 | 0.92 | 0.91 | 0.050 |
+| pin buffers and clock gate | 0.051 | 0.024 | 0.043 | 0.060 | 0.033 | 0.052 |
+| sm_bias | 0.038 | 0.015 | 0.000 | 0.041 | 0.019 | 0.000 |
+| sm_trim | 0.028 | 0.041 | 0.039 | 0.036 | 0.051 | 0.047 |
+| sm_comp | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| all | 2.21 | 1.72 | 0.029 | 3.62 | 1.97 | 0.030 |
+
+The parts add as phasors, so the rows do not sum to the last one. With every source rippling, point A agrees with the transient row of the same design (2.24% at tt and 3.70% at ss_cold in the last whole sign-off run) to 0.03 and 0.08 points of full scale.
+
+## Paths inside the input stage and the DAC
+
+A scratch block bench held the four outputs of one `sm_input` and one `sm_wdac` at the levels they see in the macro at point A and ss_cold (0.50, 0.37, 0.31 and 0.37 V), and read the peak-to-peak pin currents for 50 mV of ripple. Since `h` is close to a parabola, a ripple common to `X+` and `X-` (or to `W+` and `W-`) cancels in the quarter-square product, and the output follows their difference. The block-level differences scaled to the macro figures within 15%.
+
+| Pin | Before, ss_cold (nA p-p) | After attempt 1, ss_cold (nA p-p) |
+|---|---|---|
+| `X+` | 0.77 | 0.15 |
+| `X-` | 5.03 | 0.48 |
+| `X+ - X-` | 5.77 | 0.53 |
+| `W+` (core at h0) | 3.06 | 4.36 |
+| `W-` (core at full scale) | 7.07 | 6.24 |
+| `W+ - W-` | 5.37 | 2.32 |
+
+- `sm_input`: the drains of the long W=4 L=4 pMOS sources sit in the n-well at VDD and inject about 1.7 fF each of displacement current into VSS-referenced nodes. Sixteen units inject into LOOP, which the copies share out by k, and the four cancelling units at each `X+` pin take back the same amount, so `X+` was already balanced. DIFF takes eleven units, less the four that XMZ copies out of LOOP, and passes them to `X-`, where only the two cancelling units push back. A pMOS cascode between XPZ and DIFF had not helped (1.96% against 2.35% in the first round), because its source node does not follow VDD and the long device's injection still flows through it. The same injection into LOOP and VBC moved `IN` by 0.53 mV peak-to-peak, which the column's 1 pF turns into 3.3 nA.
+- `sm_wdac`: taking every pMOS junction out of the scratch DAC (ad, as, pd and ps at zero) left 1.8 nA of `W+ - W-`, so the junctions are not the whole path. The overlap capacitance of the switches and cascodes, whose gates sit at VDD or at PC, injects into the branch nodes of both cores alike, and the core at the low end of its range (h = 2 u0, loop crossover near 0.6 MHz) follows less of it than the other. PC followed VDD to only 94% at 1 MHz with 0.2 pF, and an ideally stiff PC removed about a third of `W+ - W-`. A 0.2 pF decoupling capacitor from IB or NCAS to its rail made no difference.
+
+## Allotments at ss_cold
+
+Each path gets a share of point A at ss_cold, added as magnitudes so that any phase is covered.
+
+| Path | Before (%) | Allotment (%) | After attempt 1 (%) |
+|---|---|---|---|
+| sm_array: unit input copies against the C sink, loads | 1.87 | 0.12 | 1.95 (not changed here) |
+| sm_input: `X-` subtraction and `IN` | 1.06 | 0.07 | 0.16 |
+| sm_wdac: core following and pedestals | 0.92 | 0.08 | 0.34 |
+| pin buffers and clock gate | 0.060 | 0.03 | 0.056 |
+| sm_bias | 0.041 | 0.04 | 0.039 |
+| sm_trim | 0.036 | 0.04 | 0.035 |
+| sm_comp | 0.000 | 0.01 | 0.000 |
+| sum | | 0.39 | |
+
+The pin buffers sit in the top level, and their share is halved by the allotment.
+
+## Changes in attempt 1
+
+- `sm_input`: every pMOS source is a composite of the long W=4 L=4 device and a W=0.42 L=0.15 top device on the same gate, with the IB diode built the same way so that every ratio holds. The long device's drain then follows VDD and only the small top junction injects. The output cascodes and the port levels are unchanged (IB at 0.51 V at ss_cold, as before).
+- `sm_input`: an off pMOS of fourteen minimum units on each `X-` pin returns the injection that DIFF passes on, found by a sweep of 4 to 16 units in the block bench at ss_cold and checked at tt and ff_hot (0.43 and 0.41 nA of `X+ - X-`).
+- `sm_wdac`: the branch sinks and output copies go from L=8 to L=4, which halves the gate load on SP and SN, and the standing sources rise by one unit a branch (h0 = 3 u0, pedestals 9 u0), so the loop at the low end crosses about three times higher. This adds 0.19 uA a DAC (0.75 uA, 1.4 uW at tt for four).
+- `sm_wdac`: PC's decoupling capacitor to VDD goes from 0.2 to 0.5 pF, after which PC follows VDD to 97%.
+
+## Attempts on the row, revised design
+
+Each was run with `signoff sim signoff/skymargin.toml ripple --corner CORNER` on the extracted array.
+
+| Attempt | Commit | tt (%) | ss_cold (%) | ff_hot (%) |
+|---|---|---|---|---|
+| before the revision | 81da5bc | 2.24 | 3.70 | 1.99 |
+| 1: the changes above | 3ff387e | 1.71 | 2.28 | 1.55 |
+
+The `.ac` split of attempt 1 at ss_cold reads 2.21% at point A with every source rippling, 0.07 points under the transient. The array, whose copies and C sink are not part of this change, now carries most of what is left.
+
+## Before the revision
 
 The `ripple` row reads 2.35% of full scale at tt at full-scale output and 0.03% at zero output, against 0.5%. A ripple that scales with the output is a gain modulation, so we looked for the currents that move with VDD in proportion to the signal.
 
-## Split by block
+### Split by block
 
 A scratch copy of `skymargin` gave each block its own supply pin, and a scratch copy of `sm_array` split the loads, the unit bias and the S-AC units. The 25 mV sine was applied to one part at a time, with every weight at -8 and every pixel at 0 A, and the peak-to-peak `V_OD` over the third microsecond was read (tt, before any change):
 
@@ -19,15 +97,15 @@ A scratch copy of `skymargin` gave each block its own supply pin, and a scratch 
 
 The parts add with mixed signs, since the DAC and input terms partly cancel. The loads, the bias lines from sm_bias and the trim DAC are not the path, and the S-AC units, output copy included, give a sixth of it. The last two rows were run later, after other changes to the S-AC units.
 
-## sm_wdac
+### sm_wdac
 
 With the DAC alone under ripple (outputs held 0.7 V below VDD, code -8), `W+ - W-` moved by 1.57% of its value. The PC cascode line is held by a diode of about 1 MOhm, and its 10 fF of wire load to VSS moved it by 8.1 mV peak-to-peak against VDD, which modulates the 0.2 V of drain voltage that every unit source has. A 0.2 pF capacitor from VDD to PC brought PC to 2.9 mV and the DAC to 1.19%, and PC tied ideally to VDD left 0.97%. We put the rest down to displacement current. The drain junctions of the 20 pMOS switches and sources on each branch node sit in the n-well at VDD, and by their junction areas they inject about 2.4 nA peak-to-peak into VSS-referenced nodes, which matches the 1.8 nA to 2.3 nA that the branch devices carried in the run. Both cores take the same injection, but at code -8 the positive core runs at h = 2 u0 with a loop crossover near 0.6 MHz and follows it less, so `W+` and `W-` move apart.
 
-## sm_input
+### sm_input
 
 With the input stage alone (pixel at 0 A, outputs held 0.7 V below VDD), the `X-` pins moved by 6.8 nA peak-to-peak and the `X+` pins by 1.4 nA. `X-` is the difference of a pMOS copy of IB and an nMOS copy of the loop, taken in the diode on DIFF, which moved by 0.9 mV. A pMOS cascode between the XPZ sources and DIFF (scratch) left 6.3 nA, and 2 pF from VDD to IB (scratch) left 6.0 nA, so neither the drain junctions on DIFF nor the IB line is the main path. VBC moved by 1.0 mV and LOOP by 0.43 mV, and these are the next nodes to examine.
 
-## Attempts on the row
+### Attempts on the row
 
 Each was run with `signoff sim CONFIG ripple --corner tt`, where CONFIG is `signoff/skymargin.toml` or a scratch copy of it that points one cell at a scratch netlist.
 
@@ -42,7 +120,7 @@ With the S-AC units and input stages as they stood at the end of this work, the 
 
 The 1 pF capacitor was not kept. After the start-up path pulls PC down, PC returns through the 1 MOhm diode, and with 1 pF that takes a time constant of 1 us. The row stays open at about four times its limit.
 
-## Next steps
+### Next steps
 
 - sm_wdac: make both cores follow the injected current alike at 1 MHz at the end codes, by a larger standing h in the cores or less gate area on SP and SN. Either costs settling or matching, which the `weights` and `wdac` benches must then show.
 - sm_input: find what moves VBC and LOOP, and balance the ripple of `X+` against `X-`, since only their difference reaches `V_OD`.
