@@ -76,6 +76,21 @@ Each was run with `signoff sim signoff/skymargin.toml ripple --corner CORNER` on
 
 The `.ac` split of attempt 1 at ss_cold reads 2.21% at point A with every source rippling, 0.07 points under the transient. The array, whose copies and C sink are not part of this change, now carries most of what is left.
 
+## Other rows on attempt 1
+
+Each was run once on 3ff387e with `signoff sim signoff/skymargin.toml BENCH --corner CORNER`, extracted array, no mismatch.
+
+| Row | Limit | tt | ss_cold | Last whole sign-off (tt / ss_cold) |
+|---|---|---|---|---|
+| `weights.level_error_lsb` | at most 0.5 | 0.087 | 0.099 | 0.091 / 0.100 |
+| `mac.error_pct` | at most 6% | 0.90% | 1.41% | 0.91% / 1.30% |
+| `mac.full_scale_mv` | 270 to 330 mV | 309.05 | 322.69 | 309.0 / |
+| `stability.phase_margin_deg` | at least 45 | 58.0 | 57.0 | 55.0 / 54.1 |
+| `power.total_uw` | at most 260 uW | 286.5 | | 285.2 / |
+| `startup.time_us` | at most 10 us | | 14.05 | 12.3 / 14.0 |
+
+The DAC loops read 65 to 66 degrees at both corners. Power rises by the DAC's higher floor (0.75 uA for four DACs), and start-up is still set outside the input stage and the DAC.
+
 ## Before the revision
 
 The `ripple` row reads 2.35% of full scale at tt at full-scale output and 0.03% at zero output, against 0.5%. A ripple that scales with the output is a gain modulation, so we looked for the currents that move with VDD in proportion to the signal.
