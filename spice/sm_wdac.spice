@@ -48,7 +48,7 @@ XPCS PC CREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.
 
 * The diode holds PC through about 1 MOhm, so the wire load to VSS alone would move PC by
 * 8 mV against VDD at 1 MHz of supply ripple and modulate every unit's 0.2 V of drain voltage.
-XCPC VDD PC sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ about 0.5 pF, PC follows VDD
+XCPC VDD PC sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF, PC follows VDD
 
 * START-UP
 * Every current into PC's sink passes a PC-gated cascode, so a dead block holds PC high.
@@ -100,18 +100,18 @@ XWN33 NN3 GN3 T33 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=8 mult=8 ad=0.
 * STANDING CURRENTS
 * The negative core gets one unit more a branch, so it sees 16 - u against the positive
 * core's u and both cores hold equal totals at code 0.
-XBP1 AP1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 u0: h0 = 3 u0 with 3 u0 of excess
-XCP1 NP1 PC AP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode
-XBP2 AP2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCP2 NP2 PC AP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBP3 AP3 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCP3 NP3 PC AP3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBN1 AN1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7 u0: 6 standing and the extra unit
-XCN1 NN1 PC AN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=7 mult=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBN2 AN2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCN2 NN2 PC AN2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=7 mult=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBN3 AN3 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCN3 NN3 PC AN3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=7 mult=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBP1 AP1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 u0: h0 = 2 u0 with 3 u0 of excess
+XCP1 NP1 PC AP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=5 mult=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode
+XBP2 AP2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP2 NP2 PC AP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=5 mult=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBP3 AP3 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP3 NP3 PC AP3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=5 mult=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBN1 AN1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 u0: 5 standing and the extra unit
+XCN1 NN1 PC AN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBN2 AN2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCN2 NN2 PC AN2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBN3 AN3 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCN3 NN3 PC AN3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HYPER-PARAMETER C
 XCR CRA IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 9 u0, so CREF settles in 0.5 us after start-up
@@ -126,9 +126,9 @@ XKT NCAS NCAS KMID VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.
 XKB KMID KMID VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L=8 lifts KMID and so the sink drains
 
 * POSITIVE MP CORE
-XMP1 KP1 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks h, lvt for headroom at ss_cold, L=4 keeps S light for the loop at h0
-XMP2 KP2 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP3 KP3 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1 KP1 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks h, lvt for headroom at ss_cold, L=8 for match
+XMP2 KP2 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3 KP3 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQP1 NP1 NCAS KP1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode, matches the copies' drain voltage
 XQP2 NP2 NCAS KP2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XQP3 NP3 NCAS KP3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -138,9 +138,9 @@ XRP3 NP3 NP3 SP VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145
 
 * NEGATIVE MP CORE
 * Same devices as the positive core.
-XMN1 KN1 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2 KN2 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN3 KN3 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN1 KN1 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2 KN2 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN3 KN3 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQN1 NN1 NCAS KN1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XQN2 NN2 NCAS KN2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XQN3 NN3 NCAS KN3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -149,22 +149,22 @@ XRN2 NN2 NN2 SN VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145
 XRN3 NN3 NN3 SN VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OUTPUT COPIES
-* Each copy sinks 3h and a pedestal source returns 3 h0 = 9 u0, so its pin sinks 3(h - h0).
-XOP1 QP1 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain 3, same unit as the branch sinks
-XEP1 EP1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pedestal 3 h0 = 9 u0
-XFP1 QP1 PC EP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=9 mult=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each copy sinks 3h and a pedestal source returns 3 h0 = 6 u0, so its pin sinks 3(h - h0).
+XOP1 QP1 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain 3, same unit as the branch sinks
+XEP1 EP1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pedestal 3 h0 = 6 u0
+XFP1 QP1 PC EP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKP1 WP1 NCAS QP1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output cascode, three branch cascodes
-XOP2 QP2 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XEP2 EP2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFP2 QP2 PC EP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=9 mult=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOP2 QP2 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEP2 EP2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFP2 QP2 PC EP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKP2 WP2 NCAS QP2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XON1 QN1 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XEN1 EN1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFN1 QN1 PC EN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=9 mult=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON1 QN1 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEN1 EN1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFN1 QN1 PC EN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKN1 WN1 NCAS QN1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XON2 QN2 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XEN2 EN2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFN2 QN2 PC EN2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=9 mult=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON2 QN2 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEN2 EN2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFN2 QN2 PC EN2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKN2 WN2 NCAS QN2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * WIRE LOADS
