@@ -98,3 +98,23 @@ Three attempts were made with the correct load, each in a clone of the project d
 | 10 | clamps on VC again, without VG (attempt 2) | 412 ns | -381 mV at 298 ns (-320 mV) |
 
 The clamp gate still halves the overshoot against attempt 2, and neither its drive nor the clamp width moves the figure by more than 5 ns, so the overshoot does not come from the clamp level. On the schematic of the array (`signoff sim signoff/skymargin.toml settling --corner ss_cold --schematic`, same load) the bench reads 128 ns, so the overshoot comes from the drawn array's wiring. Its source must be found by the same bisection as above, now with the correct load, before the next change.
+
+## Bisection with the 0.5 pF load
+
+We repeated the bisection on the committed design (kept design above, 0.5 pF on each output) with the same method: each row is one copy of `build/extracted/sm_array_merged.spice` with the capacitors of some nets removed, simulated through a copy of `signoff/skymargin.toml` whose `extracted` key names it, with `signoff sim CONFIG settling --corner ss_cold`. Every copy keeps at least 80% of Magic's wiring capacitance. The overshoot is read from `settling_wave.txt` of the same run, as the largest excursion past the value at the end of the window, and the last column gives how far `V_OD` still is from its final value 200 ns after the edge.
+
+| Copy | Settling | Overshoot, falling edge | Overshoot, rising edge | Off at 200 ns (falling, rising) |
+|---|---|---|---|---|
+| as extracted | 303.7 ns | 35.7 mV at 217 ns | 42.0 mV at 193 ns | 33.3, 41.5 mV |
+| every capacitor on S removed | 302.4 ns | 42.5 mV | 51.6 mV | 42.4, 47.7 mV |
+| every capacitor on NC removed | 279.9 ns | 30.3 mV | 36.1 mV | 28.3, 35.4 mV |
+| every capacitor on OC, VC and VK removed | 288.2 ns | 28.1 mV | 29.3 mV | 23.9, 29.3 mV |
+| every capacitor on the six branch nodes removed | 158.1 ns | 6.3 mV | 8.5 mV | 5.7, 8.3 mV |
+| branch node capacitance to the rails removed | 246.4 ns | 14.4 mV | 15.2 mV | 12.6, 13.8 mV |
+| branch node couplings to other signal nets removed | 263.3 ns | 34.1 mV | 39.7 mV | 31.8, 32.0 mV |
+| every capacitor on the input branch nodes NA1 to NA3 removed | 285.6 ns | 35.2 mV | 34.7 mV | 35.2, 34.0 mV |
+| every capacitor on the reference branch nodes NR1 to NR3 removed | 269.9 ns | 25.8 mV | 36.5 mV | 24.0, 31.9 mV |
+
+The overshoot is held by the wiring capacitance of the six branch nodes. Without it the array settles in 158 ns with less than 9 mV of overshoot, close to the schematic's 128 ns, and no other net comes near that. About two thirds of the effect is the branch nodes' capacitance to the rails and one third their couplings to other nets. Neither the input branches nor the reference branches alone account for it, so every branch node of the unit matters. The S node damps the step: removing its wiring raises the overshoot. The NC line and the cascode nets add a tail of 15 to 25 ns each but do not make the overshoot.
+
+A branch node moves by a rectifier's gate drive when its branch current changes, and with about 50 fF of wiring each at 15.6 nA units that charge reaches S late, after the output copies have already followed the margin loop. Two changes follow. The shared NC line removes the NC tail, and lowering every branch level trades branch current against the standing level `h(0)`, so its effect on the overshoot must be measured rather than assumed.
