@@ -5,7 +5,7 @@ vdd VDD 0 {vdd}
 ib IB 0 125n
 ia A 0 {avalue}
 vout OUT 0 {vdd-0.5}
-x1 VDD 0 A IB OUT sm_sac
+x1 VDD 0 A IB NC OUT sm_sac
 .control
 set num_threads=1
 let n = 0

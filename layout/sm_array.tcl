@@ -390,8 +390,9 @@ proc build {cell rows ports side {heights {}}} {
     set x [expr {$right + 300}]
     set spine_x [dict create]
     foreach net $spine_nets {
-        dict set spine_x $net $x
-        incr x $pitch
+        set slots [expr {$net in {VDD VSS} ? 3 : 1}]
+        dict set spine_x $net [expr {$x + ($slots - 1) * $pitch / 2}]
+        incr x [expr {$slots * $pitch}]
     }
     set cell_width [expr {$x + 100}]
 
@@ -416,7 +417,8 @@ proc build {cell rows ports side {heights {}}} {
         if {[lsearch $ports $net] >= 0} {
             if {$side eq "top"} { set y1 $cell_height } else { set y0 0 }
         }
-        rect metal3 [expr {$sx - 44}] $y0 [expr {$sx + 44}] $y1
+        set half [expr {$net in {VDD VSS} ? 44 + $pitch : 44}]
+        rect metal3 [expr {$sx - $half}] $y0 [expr {$sx + $half}] $y1
     }
 
     set heights {}
@@ -722,6 +724,11 @@ set left [expr {$x + 300}]
 foreach net $outputs offset {-500 500} { dict set trunk_x $net [expr {$left + $centre + $offset}] }
 
 # Levels and channels upwards
+# The rails take six tracks in every channel, so that the VSS seen by each unit's C sink
+# and reference slice stays within 0.1 mV of the others.
+set rails {VDD VSS}
+set rail_slots 6
+set rail_half [expr {44 + ($rail_slots - 1) * $pitch / 2}]
 set y 0
 for {set level 0} {$level < $levels} {incr level} {
     set tall 0
@@ -738,14 +745,16 @@ for {set level 0} {$level < $levels} {incr level} {
     }
     set t 0
     foreach net $order {
-        if {$net ne ""} { set track($level,$net) [expr {$y + $margin + $wire / 2 + $t * $pitch}] }
-        incr t
+        set slots [expr {$net in $rails ? $rail_slots : 1}]
+        if {$net ne ""} { set track($level,$net) [expr {$y + $margin + $wire / 2 + $t * $pitch + ($slots - 1) * $pitch / 2}] }
+        incr t $slots
     }
     set y [expr {$y + 2 * $margin + $t * $pitch}]
 }
 
 load sm_array -silent
 set taps [dict create]
+set stacks {}
 foreach block $blocks {
     lassign $block level cell x result map side mirrored
     set x [expr {$left + $x}]
@@ -769,6 +778,7 @@ foreach block $blocks {
         } else {
             via via2 $px $ty
         }
+        if {$net in $rails} { lappend stacks [list $px $ty [expr {$side eq "top" ? -1 : 1}]] }
         dict lappend taps "$k $net" $px
     }
 }
@@ -792,6 +802,11 @@ for {set k 0} {$k < $levels} {incr k} {
         set xs [lsort -integer $xs]
         set x0 [expr {[lindex $xs 0] - 44}]
         set x1 [expr {[lindex $xs end] + 44}]
+        if {$net in $rails} {
+            rect metal2 $x0 [expr {$ty - $rail_half}] $x1 [expr {$ty + $rail_half}]
+            lappend straps($net) $ty
+            continue
+        }
         if {$net ni $outputs} {
             rect metal2 $x0 [expr {$ty - 44}] $x1 [expr {$ty + 44}]
             continue
@@ -824,6 +839,45 @@ foreach net $ports {
     if {![dict exists $trunk_x $net] && [lsearch [concat {*}[array get channel]] $net] < 0} {
         error "port $net is not drawn"
     }
+}
+
+# RAIL STRAPS
+# Every rail track carries a metal5 strap, fed from a metal5 bar at the left edge (VSS) or
+# the right edge (VDD). Each unit's rail tap drops to its strap through a via stack, moved
+# one track along the rail so that via3 and via4 do not stack. Taps near an output trunk
+# keep their metal2 path alone, because the trunk runs on metal4 through every channel.
+# The four via3 sit on the half of the stub that overlaps the rail, towards the unit.
+select top cell
+lassign [box values] cell_x0 cell_y0 cell_x1 cell_y1
+set bar 2000
+set clear 1200
+set bar_x(VSS) [list [expr {$cell_x0 - $clear - $bar}] [expr {$cell_x0 - $clear}]]
+set bar_x(VDD) [list [expr {$cell_x1 + $clear}] [expr {$cell_x1 + $clear + $bar}]]
+set strap_x(VSS) [list [lindex $bar_x(VSS) 0] [expr {[lindex $bar_x(VDD) 0] - 400}]]
+set strap_x(VDD) [list [expr {[lindex $bar_x(VSS) 1] + 400}] [lindex $bar_x(VDD) 1]]
+set strap_half [expr {$rail_half - 150}]
+foreach net $rails {
+    set ys [lsort -integer $straps($net)]
+    foreach ty $ys {
+        rect metal5 [lindex $strap_x($net) 0] [expr {$ty - $strap_half}] [lindex $strap_x($net) 1] [expr {$ty + $strap_half}]
+    }
+    rect metal5 [lindex $bar_x($net) 0] [expr {[lindex $ys 0] - $strap_half}] [lindex $bar_x($net) 1] [expr {[lindex $ys end] + $strap_half}]
+}
+foreach stack $stacks {
+    lassign $stack px ty toward
+    set near 0
+    foreach net $outputs {
+        if {abs($px - [dict get $trunk_x $net]) < 700} { set near 1 }
+    }
+    if {$near} { puts "rail tap at [expr {$px / 200.0}] um left without a stack"; continue }
+    set vx [expr {$px + 200}]
+    foreach dy {0 150 300 450} {
+        set vy [expr {$ty + $toward * $dy}]
+        rect via3 [expr {$px - 32}] [expr {$vy - 32}] [expr {$px + 32}] [expr {$vy + 32}]
+    }
+    set reach [expr {$ty + $toward * 500}]
+    rect metal4 [expr {$px - 60}] [expr {min($ty - 118, $reach)}] [expr {$vx + 118}] [expr {max($ty + 118, $reach)}]
+    rect via4 [expr {$vx - 118}] [expr {$ty - 118}] [expr {$vx + 118}] [expr {$ty + 118}]
 }
 
 # OUTPUT

@@ -1,6 +1,4 @@
-* S-AC unit: h(a) from the margin-propagation equation with three splines,
-* sum_j ([a + O_j - h]+ + [r + O_j - h]+) = C, affine part removed, copied x8.
-.subckt sm_sac VDD VSS A IB OUT
+.subckt sm_sac VDD VSS A IB NC OUT
 
 * BIAS REFERENCE
 XPB IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 125 nA reference, 8 unit fingers of 15.6 nA
@@ -15,14 +13,15 @@ XPA3 NA3 A VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 XNA A NC VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=4 nf=6 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 6 units of the C reference
 
 * SPLINE OFFSETS
-* The input copies carry a plus the standing sink, so each input-branch offset is 6 units
-* lower than its reference-branch offset and the unit still solves for h(a).
-XPO1 NA1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ O1 = 8 units less the 6 of the standing sink
-XNO2 NA2 NC VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ O2 = 2 units less 6, a sink of 4
-XNO3 NA3 NC VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=4 nf=3 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ O3 = 3 units less 6, a sink of 3
-XPR1 NR1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=33 L=2 nf=33 ad=9.57 as=9.57 pd=66.58 ps=66.58 $ r + O1 = 33 units
-XPR2 NR2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=26 L=2 nf=26 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ r + O2 = 26 units
-XPR3 NR3 IB VDD VDD sky130_fd_pr__pfet_01v8 W=27 L=2 nf=27 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ r + O3 = 27 units
+* The input copies carry a plus the standing sink, so an input branch whose offset equals
+* the standing sink needs no source of its own.
+* The levels were refitted about 7 units under the first fit, which halves h(0). A shift
+* common to every branch cancels in the quarter-square sum.
+XNO2 NA2 NC VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=4 nf=7 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ O2 = 7 units under the standing sink
+XNO3 NA3 NC VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ O3 = 8 units under the standing sink
+XPR1 NR1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=2 nf=30 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ r + O1 = 30 units
+XPR2 NR2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ r + O2 = 16 units
+XPR3 NR3 IB VDD VDD sky130_fd_pr__pfet_01v8 W=19 L=2 nf=19 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ r + O3 = 19 units
 
 * MARGIN LOOP
 XMA1 NA1 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks h, lvt for headroom at ss_cold, L=3 for match within the S time budget
@@ -61,15 +60,17 @@ XGC VG VG NG VSS sky130_fd_pr__nfet_01v8_lvt W=3.36 L=0.5 nf=8 ad=0.97 as=0.97 p
 XGD NG NG S VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of a rectifier
 
 * HYPER-PARAMETER C
-XPC NC IB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 125 nA into the C reference
-XNCR NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ C reference diode, 8 unit fingers
+* NC is one line for the whole array. Each unit keeps its own slice of the reference diode
+* beside its C sink, so C is set against the unit's own VSS.
+XPC NC IB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 125 nA into the shared C reference
+XNCR NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ reference diode slice, 8 unit fingers
 XNC S NC VSS VSS sky130_fd_pr__nfet_01v8 W=45 L=4 nf=45 ad=13.1 as=13.1 pd=90.6 ps=90.6 $ C = 45 units, 703 nA
 
 * AFFINE REMOVAL AND OUTPUT COPY x8
 * The gain-8 copy hangs on S itself and the affine part is taken off below the cascode, so h
 * passes one matched copy on its way to OUT and no slow mirror node sits in the signal path.
 XMH OC S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=3 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 h, same finger as the branch sinks
-XPT OC IB VDD VDD sky130_fd_pr__pfet_01v8 W=84 L=2 nf=84 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 84 units, 8 h(0) less about 300 nA left standing
+XPT OC IB VDD VDD sky130_fd_pr__pfet_01v8 W=34 L=2 nf=34 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ 34 units, 8 h(0) less about 300 nA left standing
 XNK OUT VC OC VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output cascode, holds OC against a 0.6 V load swing
 
 * CASCODE BIAS
