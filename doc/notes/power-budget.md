@@ -110,3 +110,9 @@ We measured the clamps in a scratch copy of the power deck of attempt 1, editing
 ## Next steps
 
 The kept design misses the row by 20.8 uW at tt. Nothing left in the bias blocks comes near that, so the next step is the unit scale. Halving `a` and `r` together (the input copy factor k, the DAC's u0 and the unit bias line from IB_ARR) halves the input copies, the reference branches, the standing sink and the unit references, about 34 uA, or 61 uW. It also halves h, and with it the output copies and the full scale, unless the gain-8 copy goes to 16, which returns the output current to what it is now. Settling and offset, which the architecture's budget gives as the cost of that step, must then be rerun. Removing the clamps (9.75 uW) does not close the gap alone.
+
+## Lower standing level
+
+The revised S-AC unit runs every branch about 7 units lower, so `h(0)` falls from 207 nA to 105 nA and the removal source `XPT` shrinks from 84 to 34 units. The reference branches fall from 86 to 65 units and the O1 source goes away. By the netlist this saves about 75 units a unit, 18.8 uA over the array. The shared C line adds a start-up path of 2 units standing current (31 nA).
+
+`signoff sim signoff/skymargin.toml power --corner tt` on the extracted revised array (commit 18bb1e7) reads 259.71 uW at the +4 point, 259.01 uW at the -4 point and 250.09 uW during calibration, against the limit of 260 uW. The row is met, with 0.29 uW of margin, which leaves no room for more branch current to speed settling. The half-scale unit with a gain-16 copy would save more, but it settles in 499 ns at ss_cold and was not adopted (settling note).

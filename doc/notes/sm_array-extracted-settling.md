@@ -118,3 +118,21 @@ We repeated the bisection on the committed design (kept design above, 0.5 pF on 
 The overshoot is held by the wiring capacitance of the six branch nodes. Without it the array settles in 158 ns with less than 9 mV of overshoot, close to the schematic's 128 ns, and no other net comes near that. About two thirds of the effect is the branch nodes' capacitance to the rails and one third their couplings to other nets. Neither the input branches nor the reference branches alone account for it, so every branch node of the unit matters. The S node damps the step: removing its wiring raises the overshoot. The NC line and the cascode nets add a tail of 15 to 25 ns each but do not make the overshoot.
 
 A branch node moves by a rectifier's gate drive when its branch current changes, and with about 50 fF of wiring each at 15.6 nA units that charge reaches S late, after the output copies have already followed the margin loop. Two changes follow. The shared NC line removes the NC tail, and lowering every branch level trades branch current against the standing level `h(0)`, so its effect on the overshoot must be measured rather than assumed.
+
+## Revised design: shared C line and lower standing level
+
+The revised unit shares one `NC` line across the array and runs every branch about 7 units lower, which halves `h(0)` to 105 nA at every corner (sweep of `sac` at ss_cold, tt and ff_hot). The offsets were refitted against the quarter-square product of the swept `h(a)` at ss_cold and tt: `O2` and `O3` became sinks of 7 and 8 units under the standing sink, the O1 source went away, and the reference branches carry 30, 16 and 19 units. The removal source `XPT` shrank from 84 to 34 units. Full scale falls by about 10%, because the refit curve is slightly flatter.
+
+Each attempt below was drawn with `make layout`, passed DRC and LVS in `signoff run signoff/sm_array.toml --only drc,lvs`, and was simulated with `signoff sim signoff/skymargin.toml settling --corner ss_cold`. The attempts with added capacitance used a copy of the extraction through a copy of the configuration, as in the bisection.
+
+| Attempt | Change | Settling at ss_cold | Overshoot (falling, rising) | Full scale |
+|---|---|---|---|---|
+| before | kept design with 0.5 pF | 303.7 ns | 35.7, 42.0 mV | 322 mV |
+| R1 | shared `NC`, lower level, new rails | 342.9 ns | 44.9, 61.4 mV | 292 mV |
+| R2 | R1 with 100 fF more on every S node | 350.3 ns | 45.2, 61.3 mV | 292 mV |
+| R2 | R1 with 300 fF more on every S node | 380.1 ns | 45.8, 60.1 mV | 292 mV |
+| R3 | half-scale unit: copies of `a` at 1:2, unit bias halved, gain-16 output copy | 499.2 ns | 32.7, 73.7 mV | 226 mV |
+
+R1 at tt reads 259.7 uW in `power` (below), against 285.2 uW before, so the lower level meets the power row. Its settling is 39 ns slower than before, as predicted, because the branch nodes that hold the overshoot now move at lower currents. More capacitance on S does not damp the overshoot and only slows the edge, which confirms that the overshoot is the branch nodes' late charge rather than ringing of the margin loop. The half-scale unit halves every branch current again and is slower still, and at a gain of 16 its full scale falls to 226 mV, so it was not adopted.
+
+We keep R1. The row stays open after three attempts on the revised design, with 342.9 ns at ss_cold as its best figure. By the bisection the way forward is less wiring on the six branch nodes: without it the earlier design settled in 158 ns. That needs a unit layout in which each branch's source, sink, rectifier and clamp sit together on short metal, rather than the row-per-model packing of the layout script. Raising the branch current would also help, but the power row has no margin left for it.
