@@ -55,3 +55,21 @@ The S-AC units' bias in sm_array moved to one shared line while this work went o
 A scratch copy of the bench that judges only the currents of sm_bias, sm_wdac and sm_trim gave 10.02 us at tt, 11.45 us at ss_cold and 8.50 us at ff_hot, all in the IREF-last case and all set by the trim's cascode bias (xtrim.xcb). Printing the nodes every 0.5 us at tt showed why. sm_trim is settled 4 us after IREF steps on, but from 6.5 us to 9.5 us after it the S-AC units start and hold OUTP between 0.05 V and 0.22 V. The trim's steering tails follow the outputs down and kick its cascode line, which then needs another 0.5 us. A run of the same kind showed unit 0's C reference NC at 25 mV until 6 us after IREF and at its final 0.50 V only 11 us after it, while IB_ARR and the array's NB line were settled 1.5 us after IREF. The units' shared bias line is pulled down by 2 uA for sixteen units' pMOS gates, 125 nA a unit, and each NC is then charged by 125 nA through XPC into about 260 um2 of gate, 180 um2 of it on XNC.
 
 Four units now feed the trim's cascode bias instead of one (120 nA more), which brought its recovery 1.7 us sooner. The row cannot be met from the blocks of this note alone. The next step lies in sm_sac or sm_array: a start-up path in each unit that lifts NC while it is low and turns off once NC conducts, in the way that XSUP, XSUN and XSC serve the DAC, and a look at why the starting units pull OUTP to VSS.
+
+## Start-up of the shared C line
+
+The S-AC units now share one `NC` line, and each unit keeps its 8-finger slice of the reference diode on it. The line carries about 4700 um2 of gate, and the sixteen 125 nA feeds alone would charge it as slowly as each unit's own line charged before. It therefore has one start-up path in `sm_array`, built like the DAC's:
+
+- XSUP, two units from the unit bias line `IBU`, pulls SUG up once `IBU` is alive.
+- XSUC, a follower from VDD (W=0.42 L=4), lifts `NC` while SUG is high, with about 10 uA.
+- XSUN, four fingers on `NC`, outpulls XSUP once the line carries about half its current, and SUG then sits near VSS with the follower off.
+
+The path costs 31 nA of standing current. The `startup` bench still names each unit's own `NC` net (`xdut.xarr.xu0_nc` and so on), which no longer exists in the extraction, so we ran a scratch copy of the bench whose sixteen replicas all read the shared net `xdut.xarr.nc`, through a copy of the configuration, with `signoff sim CONFIG startup --corner CORNER` on commit 18bb1e7:
+
+| Corner | VDD ramp (us) | IREF last (us) | Slowest in the IREF case | Slowest in the VDD case |
+|---|---|---|---|---|
+| tt | 3.86 | 8.97 | sm_wdac 0, XPCS | C line replica |
+| ss_cold | 6.47 | 10.50 | sm_wdac 0, XKB | C line replica |
+| ff_hot | 2.88 | 8.66 | sm_wdac 0, XCD | C line replica |
+
+Before the shared line the row read 12.3, 14.0 and 10.6 us, with a unit's C reference last at every corner. The C line now settles well inside the row in both cases, and the row at ss_cold is set by the weight DAC's bias, 0.5 us over the limit. The bench's replicas must be pointed at the shared net before the row can be judged by CI.
