@@ -61,7 +61,7 @@ Four units now feed the trim's cascode bias instead of one (120 nA more), which 
 The S-AC units now share one `NC` line, and each unit keeps its 8-finger slice of the reference diode on it. The line carries about 4700 um2 of gate, and the sixteen 125 nA feeds alone would charge it as slowly as each unit's own line charged before. It therefore has one start-up path in `sm_array`, built like the DAC's:
 
 - XSUP, two units from the unit bias line `IBU`, pulls SUG up once `IBU` is alive.
-- XSUC, a follower from VDD (W=0.42 L=4), lifts `NC` while SUG is high, with about 10 uA.
+- XSUC, a follower from VDD (W=0.42 L=4), lifts `NC` while SUG is high, with about 10 uA by hand estimate.
 - XSUN, four fingers on `NC`, outpulls XSUP once the line carries about half its current, and SUG then sits near VSS with the follower off.
 
 The path costs 31 nA of standing current. The `startup` bench still names each unit's own `NC` net (`xdut.xarr.xu0_nc` and so on), which no longer exists in the extraction, so we ran a scratch copy of the bench whose sixteen replicas all read the shared net `xdut.xarr.nc`, through a copy of the configuration, with `signoff sim CONFIG startup --corner CORNER` on commit 18bb1e7:
