@@ -136,3 +136,20 @@ Each attempt below was drawn with `make layout`, passed DRC and LVS in `signoff 
 R1 at tt reads 259.7 uW in `power` (below), against 285.2 uW before, so the lower level meets the power row. Its settling is 39 ns slower than before, as predicted, because the branch nodes that hold the overshoot now move at lower currents. More capacitance on S does not damp the overshoot and only slows the edge, which confirms that the overshoot is the branch nodes' late charge rather than ringing of the margin loop. The half-scale unit halves every branch current again and is slower still, and at a gain of 16 its full scale falls to 226 mV, so it was not adopted.
 
 We keep R1. The row stays open after three attempts on the revised design, with 342.9 ns at ss_cold as its best figure. By the bisection the way forward is less wiring on the six branch nodes: without it the earlier design settled in 158 ns. That needs a unit layout in which each branch's source, sink, rectifier and clamp sit together on short metal, rather than the row-per-model packing of the layout script. Raising the branch current would also help, but the power row has no margin left for it.
+
+R1 at the other corners, with `signoff sim signoff/skymargin.toml settling --corner CORNER` on commit 18bb1e7, reads 356.2 ns at tt (overshoot 45.3 and 58.2 mV) and 369.8 ns at ff_hot, against 244 and 253 ns before the revision. The lower level costs more at tt and ff_hot than at ss_cold, because the branch units are smaller there against the same wiring.
+
+Other rows on R1, each from one `signoff sim signoff/skymargin.toml BENCH --corner CORNER` on commit 18bb1e7:
+
+| Row | Corner | Figure | Limit |
+|---|---|---|---|
+| `mac.error_pct` | tt | 1.03% | 6% |
+| `mac.full_scale_mv` | tt | 273.6 mV | 270 to 330 mV |
+| `mac.error_pct` | ss_cold | 1.08% (full scale 293.5 mV) | 6% |
+| `model.agreement_pct` | tt | 0.37% | 1.5% |
+| `stability.phase_margin_deg` | ss_cold | 54.1 degrees | 45 degrees |
+| `system.mac_error_pct` | ss_cold | 2.77% | 6% |
+| `ripple.output_pct` | tt | 1.72% | 0.5% |
+| `power.total_uw` | tt | 259.71 uW | 260 uW |
+
+The full scale at tt has 3.6 mV of margin, because the refit `h` is about 10% flatter than the first fit.
