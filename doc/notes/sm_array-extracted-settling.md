@@ -98,3 +98,58 @@ Three attempts were made with the correct load, each in a clone of the project d
 | 10 | clamps on VC again, without VG (attempt 2) | 412 ns | -381 mV at 298 ns (-320 mV) |
 
 The clamp gate still halves the overshoot against attempt 2, and neither its drive nor the clamp width moves the figure by more than 5 ns, so the overshoot does not come from the clamp level. On the schematic of the array (`signoff sim signoff/skymargin.toml settling --corner ss_cold --schematic`, same load) the bench reads 128 ns, so the overshoot comes from the drawn array's wiring. Its source must be found by the same bisection as above, now with the correct load, before the next change.
+
+## Bisection with the 0.5 pF load
+
+We repeated the bisection on the committed design (kept design above, 0.5 pF on each output) with the same method: each row is one copy of `build/extracted/sm_array_merged.spice` with the capacitors of some nets removed, simulated through a copy of `signoff/skymargin.toml` whose `extracted` key names it, with `signoff sim CONFIG settling --corner ss_cold`. Every copy keeps at least 80% of Magic's wiring capacitance. The overshoot is read from `settling_wave.txt` of the same run, as the largest excursion past the value at the end of the window, and the last column gives how far `V_OD` still is from its final value 200 ns after the edge.
+
+| Copy | Settling | Overshoot, falling edge | Overshoot, rising edge | Off at 200 ns (falling, rising) |
+|---|---|---|---|---|
+| as extracted | 303.7 ns | 35.7 mV at 217 ns | 42.0 mV at 193 ns | 33.3, 41.5 mV |
+| every capacitor on S removed | 302.4 ns | 42.5 mV | 51.6 mV | 42.4, 47.7 mV |
+| every capacitor on NC removed | 279.9 ns | 30.3 mV | 36.1 mV | 28.3, 35.4 mV |
+| every capacitor on OC, VC and VK removed | 288.2 ns | 28.1 mV | 29.3 mV | 23.9, 29.3 mV |
+| every capacitor on the six branch nodes removed | 158.1 ns | 6.3 mV | 8.5 mV | 5.7, 8.3 mV |
+| branch node capacitance to the rails removed | 246.4 ns | 14.4 mV | 15.2 mV | 12.6, 13.8 mV |
+| branch node couplings to other signal nets removed | 263.3 ns | 34.1 mV | 39.7 mV | 31.8, 32.0 mV |
+| every capacitor on the input branch nodes NA1 to NA3 removed | 285.6 ns | 35.2 mV | 34.7 mV | 35.2, 34.0 mV |
+| every capacitor on the reference branch nodes NR1 to NR3 removed | 269.9 ns | 25.8 mV | 36.5 mV | 24.0, 31.9 mV |
+
+The overshoot is held by the wiring capacitance of the six branch nodes. Without it the array settles in 158 ns with less than 9 mV of overshoot, close to the schematic's 128 ns, and no other net comes near that. About two thirds of the effect is the branch nodes' capacitance to the rails and one third their couplings to other nets. Neither the input branches nor the reference branches alone account for it, so every branch node of the unit matters. The S node damps the step: removing its wiring raises the overshoot. The NC line and the cascode nets add a tail of 15 to 25 ns each but do not make the overshoot.
+
+A branch node moves by a rectifier's gate drive when its branch current changes, and with about 50 fF of wiring each at 15.6 nA units that charge reaches S late, after the output copies have already followed the margin loop. Two changes follow. The shared NC line removes the NC tail, and lowering every branch level trades branch current against the standing level `h(0)`, so its effect on the overshoot must be measured rather than assumed.
+
+## Revised design: shared C line and lower standing level
+
+The revised unit shares one `NC` line across the array and runs every branch about 7 units lower, which halves `h(0)` to 105 nA at every corner (sweep of `sac` at ss_cold, tt and ff_hot). The offsets were refitted against the quarter-square product of the swept `h(a)` at ss_cold and tt: `O2` and `O3` became sinks of 7 and 8 units under the standing sink, the O1 source went away, and the reference branches carry 30, 16 and 19 units. The removal source `XPT` shrank from 84 to 34 units. Full scale falls by about 10%, because the refit curve is slightly flatter.
+
+Each attempt below was drawn with `make layout`, passed DRC and LVS in `signoff run signoff/sm_array.toml --only drc,lvs`, and was simulated with `signoff sim signoff/skymargin.toml settling --corner ss_cold`. The attempts with added capacitance used a copy of the extraction through a copy of the configuration, as in the bisection.
+
+| Attempt | Change | Settling at ss_cold | Overshoot (falling, rising) | Full scale |
+|---|---|---|---|---|
+| before | kept design with 0.5 pF | 303.7 ns | 35.7, 42.0 mV | 322 mV |
+| R1 | shared `NC`, lower level, new rails | 342.9 ns | 44.9, 61.4 mV | 292 mV |
+| R2 | R1 with 100 fF more on every S node | 350.3 ns | 45.2, 61.3 mV | 292 mV |
+| R2 | R1 with 300 fF more on every S node | 380.1 ns | 45.8, 60.1 mV | 292 mV |
+| R3 | half-scale unit: copies of `a` at 1:2, unit bias halved, gain-16 output copy | 499.2 ns | 32.7, 73.7 mV | 226 mV |
+
+R1 at tt reads 259.7 uW in `power` (below), against 285.2 uW before, so the lower level meets the power row. Its settling is 39 ns slower than before, as predicted, because the branch nodes that hold the overshoot now move at lower currents. More capacitance on S does not damp the overshoot and only slows the edge, which confirms that the overshoot is the branch nodes' late charge rather than ringing of the margin loop. The half-scale unit halves every branch current again and is slower still, and at a gain of 16 its full scale falls to 226 mV, so it was not adopted.
+
+We keep R1. The row stays open after three attempts on the revised design, with 342.9 ns at ss_cold as its best figure. By the bisection the way forward is less wiring on the six branch nodes: without it the earlier design settled in 158 ns. That needs a unit layout in which each branch's source, sink, rectifier and clamp sit together on short metal, rather than the row-per-model packing of the layout script. Raising the branch current would also help, but the power row has no margin left for it.
+
+R1 at the other corners, with `signoff sim signoff/skymargin.toml settling --corner CORNER` on commit 18bb1e7, reads 356.2 ns at tt (overshoot 45.3 and 58.2 mV) and 369.8 ns at ff_hot, against 244 and 253 ns before the revision. The lower level costs more at tt and ff_hot than at ss_cold, because the branch units are smaller there against the same wiring.
+
+Other rows on R1, each from one `signoff sim signoff/skymargin.toml BENCH --corner CORNER` on commit 18bb1e7:
+
+| Row | Corner | Figure | Limit |
+|---|---|---|---|
+| `mac.error_pct` | tt | 1.03% | 6% |
+| `mac.full_scale_mv` | tt | 273.6 mV | 270 to 330 mV |
+| `mac.error_pct` | ss_cold | 1.08% (full scale 293.5 mV) | 6% |
+| `model.agreement_pct` | tt | 0.37% | 1.5% |
+| `stability.phase_margin_deg` | ss_cold | 54.1 degrees | 45 degrees |
+| `system.mac_error_pct` | ss_cold | 2.77% | 6% |
+| `ripple.output_pct` | tt | 1.72% | 0.5% |
+| `power.total_uw` | tt | 259.71 uW | 260 uW |
+
+The full scale at tt has 3.6 mV of margin, because the refit `h` is about 10% flatter than the first fit.
