@@ -88,48 +88,14 @@ xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * ARRAY BIAS REPLICAS
 * The drawn array is simulated from its flat extraction, whose devices keep no schematic
 * names, so its bias currents are read from replicas that copy the gate and drain voltages
-* of its reference diode, its unit bias sink and every unit's C reference diode.
+* of its reference diode, its unit bias sink and one slice of the shared C reference diode.
 erep_nb REP_NB 0 xdut.xarr.nb 0 1
 erep_ibu REP_IBU 0 xdut.xarr.ibu 0 1
 xrep_nb REP_NB REP_NB 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xrep_ns REP_IBU REP_NB 0 0 sky130_fd_pr__nfet_01v8 W=16 L=4 nf=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
-erep_nc0 REP_NC0 0 xdut.xarr.xu0_nc 0 1
-xrep_nc0 REP_NC0 REP_NC0 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-erep_nc1 REP_NC1 0 xdut.xarr.xu1_nc 0 1
-xrep_nc1 REP_NC1 REP_NC1 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-erep_nc2 REP_NC2 0 xdut.xarr.xu2_nc 0 1
-xrep_nc2 REP_NC2 REP_NC2 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-erep_nc3 REP_NC3 0 xdut.xarr.xu3_nc 0 1
-xrep_nc3 REP_NC3 REP_NC3 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-erep_nc4 REP_NC4 0 xdut.xarr.xu4_nc 0 1
-xrep_nc4 REP_NC4 REP_NC4 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-erep_nc5 REP_NC5 0 xdut.xarr.xu5_nc 0 1
-xrep_nc5 REP_NC5 REP_NC5 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-erep_nc6 REP_NC6 0 xdut.xarr.xu6_nc 0 1
-xrep_nc6 REP_NC6 REP_NC6 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-erep_nc7 REP_NC7 0 xdut.xarr.xu7_nc 0 1
-xrep_nc7 REP_NC7 REP_NC7 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-erep_nc8 REP_NC8 0 xdut.xarr.xu8_nc 0 1
-xrep_nc8 REP_NC8 REP_NC8 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-erep_nc9 REP_NC9 0 xdut.xarr.xu9_nc 0 1
-xrep_nc9 REP_NC9 REP_NC9 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-erep_nc10 REP_NC10 0 xdut.xarr.xu10_nc 0 1
-xrep_nc10 REP_NC10 REP_NC10 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-erep_nc11 REP_NC11 0 xdut.xarr.xu11_nc 0 1
-xrep_nc11 REP_NC11 REP_NC11 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-erep_nc12 REP_NC12 0 xdut.xarr.xu12_nc 0 1
-xrep_nc12 REP_NC12 REP_NC12 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-erep_nc13 REP_NC13 0 xdut.xarr.xu13_nc 0 1
-xrep_nc13 REP_NC13 REP_NC13 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-erep_nc14 REP_NC14 0 xdut.xarr.xu14_nc 0 1
-xrep_nc14 REP_NC14 REP_NC14 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-erep_nc15 REP_NC15 0 xdut.xarr.xu15_nc 0 1
-xrep_nc15 REP_NC15 REP_NC15 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
-.save @m.xrep_nb.msky130_fd_pr__nfet_01v8[id] @m.xrep_ns.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc0.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xrep_nc2.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc3.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc4.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc5.msky130_fd_pr__nfet_01v8[id]
-+ @m.xrep_nc6.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc7.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc8.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc9.msky130_fd_pr__nfet_01v8[id]
-+ @m.xrep_nc10.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc11.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc12.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc13.msky130_fd_pr__nfet_01v8[id]
-+ @m.xrep_nc14.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc15.msky130_fd_pr__nfet_01v8[id]
+erep_nc REP_NC 0 xdut.xarr.nc 0 1
+xrep_nc REP_NC REP_NC 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+.save @m.xrep_nb.msky130_fd_pr__nfet_01v8[id] @m.xrep_ns.msky130_fd_pr__nfet_01v8[id] @m.xrep_nc.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set num_threads=1
@@ -207,7 +173,7 @@ foreach case 1 2
     end
   end
 
-  foreach probe xrep_nb xrep_ns xrep_nc0 xrep_nc1 xrep_nc2 xrep_nc3 xrep_nc4 xrep_nc5 xrep_nc6 xrep_nc7 xrep_nc8 xrep_nc9 xrep_nc10 xrep_nc11 xrep_nc12 xrep_nc13 xrep_nc14 xrep_nc15
+  foreach probe xrep_nb xrep_ns xrep_nc
     let out = tran{$case}.@m.{$probe}.msky130_fd_pr__nfet_01v8[id]
     let final = @m.{$probe}.msky130_fd_pr__nfet_01v8[id]
     let settle = vecmax((abs(out / final - 1) gt 0.02) * tran{$case}.time)
