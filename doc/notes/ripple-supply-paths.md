@@ -139,3 +139,7 @@ The 1 pF capacitor was not kept. After the start-up path pulls PC down, PC retur
 
 - sm_wdac: make both cores follow the injected current alike at 1 MHz at the end codes, by a larger standing h in the cores or less gate area on SP and SN. Either costs settling or matching, which the `weights` and `wdac` benches must then show.
 - sm_input: find what moves VBC and LOOP, and balance the ripple of `X+` against `X-`, since only their difference reaches `V_OD`.
+
+## Attempt 1 fails the residual offset
+
+`signoff sim signoff/skymargin.toml offset --corner tt --samples 20 -j 2` on 3ff387e reads a worst residual of 15.3% (sample 10, three of 20 seeds over 3%) and offsets before trim of up to 36.6%, against 2.43% and 19.7% in the last whole sign-off run. The full scale spreads from 244 to 350 mV over the seeds. We put this down to the minimum W=0.42 L=0.15 top devices of the composite sources in `sm_input`, whose mismatch now sets the split currents, with the DAC's L=4 sinks adding to it. This was not confirmed by a run. Attempt 1 must not be taken as it stands: the top devices need an area sized for matching (or the composite must go) and the 20 seeds must be run again.
