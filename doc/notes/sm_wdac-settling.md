@@ -10,5 +10,7 @@ A write of every weight from -8 to +7 with every pixel at 2 uA is a full-scale s
 |---|---|---|---|---|
 | 81da5bc | tt | 1129.5 | 769.7 | 8.8 |
 | 3ff387e | tt | 487.6 | 346.5 | 12.5 |
+| 81da5bc | ss_cold | 1166.2 | 1404.3 | |
+| 3ff387e | ss_cold | 489.8 | 535.5 | |
 
 In 3ff387e the branch sinks and output copies are L=4 instead of L=8, which halves the gate load on SP and SN, and h0 rises from 2 u0 to 3 u0, so the loop at the floor crosses about three times higher. The same change takes most of the DAC's share out of the supply ripple (doc/notes/ripple-supply-paths.md). The overshoot grew with the faster core.
