@@ -213,8 +213,8 @@ Findings on the first sign-off
 The first whole sign-off run was read against the specification, and further runs were made
 at tt and ss_cold where a figure needed a cause (S1 to S11). A second reading of the revision,
 against the specification and the built netlists without simulation, corrected it (V1 to
-V5). "Exists" is yes where the test or run is in the project now, and "in progress" where
-it is being built for the revised array, input stage and weight DAC.
+V5). "Exists" is yes where the test or run is in the project now. Where the fix itself
+is not in the design, the cell says so, and the row stays in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -232,14 +232,14 @@ it is being built for the revised array, input stage and weight DAC.
      - serious
      - No node that sets ``V(IN)`` takes an uncascoded current from VDD.
      - ``ripple`` at every corner; the ``.ac`` split in the ripple note
-     - in progress
+     - split: yes; fix: tried once, not kept (it failed the residual offset on 20 seeds)
    * - S2
      - The remaining 1.86% comes from ``X-`` and the DAC pedestals, each a pMOS current from
        VDD less copies of another kind.
      - serious
      - Both currents of every subtraction come through the same kind of path, cascoded.
      - ``ripple`` at every corner
-     - in progress
+     - yes; fix: tried once with S1, not kept
    * - S3
      - ``settling`` at ss_cold is 303.7 ns, with an overshoot of 33 mV and tails of about
        100 and 340 ns from each unit's own ``NC`` node.
@@ -247,7 +247,7 @@ it is being built for the revised array, input stage and weight DAC.
      - One ``NC`` line shared by the sixteen units, with one start-up path.
      - ``settling.time_ns`` and ``settling.overshoot_mv`` at ss_cold on the redrawn array;
        ``startup``; ``offset`` on 20 seeds
-     - overshoot figure: yes; redrawn array: in progress
+     - yes; the row stays open (the branch nodes' wiring holds the overshoot)
    * - S4
      - ``h(0)`` is about 14.3 units, and the removal source exists only to take off
        ``8*h(0)``, 21 uA for the array.
@@ -255,7 +255,7 @@ it is being built for the revised array, input stage and weight DAC.
      - Every branch level lowered alike, offsets refitted, the removal source shrunk, with
        ``h(0)`` chosen together with settling.
      - ``power`` at tt; ``sac``, ``mac`` and ``settling`` at ss_cold
-     - in progress
+     - yes
    * - S5
      - Every weight stepped from -8 to +7 with every pixel at 2 uA overshoots by 8% and
        settles within 2% only after 1.1 us at tt, while the datasheet gave 244 ns.
@@ -314,21 +314,21 @@ it is being built for the revised array, input stage and weight DAC.
      - A ripple allotment per path at ss_cold; a standing floor of ``h`` in both DAC cores;
        output cascodes in saturation at ss_cold.
      - the ``.ac`` split per block and path; ``ripple`` at every corner
-     - in progress
+     - split: yes; DAC floor: tried once with S1, not kept
    * - V2
      - The overshoot, not the ``NC`` tail, holds the pixel step at ss_cold, and halving
        ``h(0)`` would make it larger.
      - serious
      - Bisect the overshoot first, and choose ``h(0)`` from a settling run at ss_cold.
      - ``settling.time_ns`` and ``settling.overshoot_mv`` at ss_cold, extracted
-     - figure: yes; bisection: in progress
+     - yes
    * - V3
      - One ``NC`` diode ties every unit's C to the unmatched VSS drop across the array.
      - serious
      - A slice of the reference diode in every unit; VSS and ``IB`` wide enough for a spread
        under 0.1 mV.
      - ``offset`` on 20 seeds with the redrawn array; the recorded drop estimate
-     - in progress
+     - yes
    * - V4
      - Halving ``h(0)`` saves 18 to 20 uA by the netlist and leaves about 250 uW at tt, not
        enough for 20 uW of margin under the 260 uW row.
@@ -336,20 +336,19 @@ it is being built for the revised array, input stage and weight DAC.
      - Power and settling budgeted together; the half-scale unit with a gain-16 copy as
        the fallback.
      - ``power`` at tt with ``settling`` at ss_cold on the same design
-     - in progress
+     - yes
    * - V5
      - Minor points of wording, and a host reset rule of 10 us with no margin over the
        start-up limit.
      - minor
      - The host's reset rule follows the measured start-up time with a margin.
      - ``settling.weight_step_ns`` at ss_cold; ``startup`` at every corner
-     - weight step: yes; start-up: in progress
+     - yes
 
 Planted faults
 --------------
 
 Each fault is a patch under tests/faults/ that signoff applies to a copy of the project.
-Both were caught in the whole sign-off runs of this landing.
 
 .. list-table::
    :header-rows: 1
@@ -364,3 +363,9 @@ Both were caught in the whole sign-off runs of this landing.
    * - layout_missing_via.patch
      - The via1 from every source and drain strip to its track left out of the array script.
      - LVS in signoff/sm_array.toml
+   * - sac_offset_sized_wrong.patch
+     - One reference-branch source of every S-AC unit drawn with too few fingers.
+     - ``model_agreement`` in signoff/skymargin.toml
+   * - cal_wrong_sense.patch
+     - The controller keeps the trial bit on the wrong comparator sense.
+     - ``logic_bench`` in signoff/skymargin.toml

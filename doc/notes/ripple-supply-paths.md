@@ -142,4 +142,6 @@ The 1 pF capacitor was not kept. After the start-up path pulls PC down, PC retur
 
 ## Attempt 1 fails the residual offset
 
-`signoff sim signoff/skymargin.toml offset --corner tt --samples 20 -j 2` on 3ff387e reads a worst residual of 15.3% (sample 10, three of 20 seeds over 3%) and offsets before trim of up to 36.6%, against 2.43% and 19.7% in the last whole sign-off run. The full scale spreads from 244 to 350 mV over the seeds. We put this down to the minimum W=0.42 L=0.15 top devices of the composite sources in `sm_input`, whose mismatch now sets the split currents, with the DAC's L=4 sinks adding to it. This was not confirmed by a run. Attempt 1 must not be taken as it stands: the top devices need an area sized for matching (or the composite must go) and the 20 seeds must be run again.
+`signoff sim signoff/skymargin.toml offset --corner tt --samples 20 -j 2` on 3ff387e reads a worst residual of 15.3% (sample 10, three of 20 seeds over 3%) and offsets before trim of up to 36.6%, against 2.43% and 19.7% in the last whole sign-off run. The full scale spreads from 244 to 350 mV over the seeds. We put this down to the minimum W=0.42 L=0.15 top devices of the composite sources in `sm_input`, whose mismatch now sets the split currents, with the DAC's L=4 sinks adding to it. This was not confirmed by a run. Attempt 1 was therefore not kept. `sm_input` and `sm_wdac` are back at their sizes of df25662 (the source groups as single devices, no change at a corner), and the ripple row stands on the revised array alone (the table of the whole sign-off run in the README).
+
+The next attempt keeps the composite sources with top devices sized for matching (the long device's area, not the minimum), or drops them and cancels the well injection on `X-` alone. The DAC's faster core with the higher floor also costs 0.75 uA, which the power row, met on the revised array with 0.3 uW to spare, cannot carry without a cut elsewhere.

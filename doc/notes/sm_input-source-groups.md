@@ -20,3 +20,5 @@ DIFF still takes the injection of eleven top devices and passes it to `X-`, wher
 | `blk_input` | ff_hot | 3ff387e | split error 1.80% |
 
 Each was run with `signoff sim signoff/skymargin.toml blk_input --corner CORNER`.
+
+The composite sources were not kept, because attempt 1 failed the residual offset on 20 seeds (doc/notes/ripple-supply-paths.md). The groups as single devices stay.

@@ -14,3 +14,5 @@ A write of every weight from -8 to +7 with every pixel at 2 uA is a full-scale s
 | 3ff387e | ss_cold | 489.8 | 535.5 | |
 
 In 3ff387e the branch sinks and output copies are L=4 instead of L=8, which halves the gate load on SP and SN, and h0 rises from 2 u0 to 3 u0, so the loop at the floor crosses about three times higher. The same change takes most of the DAC's share out of the supply ripple (doc/notes/ripple-supply-paths.md). The overshoot grew with the faster core.
+
+The change of 3ff387e was not kept, because it failed the residual offset on 20 seeds together with the input stage's composite sources and added 0.75 uA against the power row (doc/notes/ripple-supply-paths.md). The weight write therefore stands at the figures of the `weight_step` row.
