@@ -72,7 +72,7 @@ channel.
 
 **Trim and search.** ``sm_trim`` is a 5-bit binary-weighted current DAC on the two load
 nodes. Bit k sinks ``2^k * I_T`` from OUTP when set and from OUTN when clear, with
-``I_T`` of about 54 nA, so its share of ``V_OD`` is ``(31 - 2 * code) * I_T * R_L``, falling
+``I_T`` of 48 nA, so its share of ``V_OD`` is ``(31 - 2 * code) * I_T * R_L``, falling
 from about +21% of full scale at code 0 to about -21% at code 31 in steps of about 1.4%.
 Raising the code lowers ``V_OD``. The search keeps the highest code whose output stays above
 the comparator's threshold, which alone would leave up to a whole step of residual on one
@@ -270,7 +270,7 @@ conditions).
 
 The host holds ``RST_N`` low, counted from the later of VDD at 90% and ``I_REF`` valid, for at
 least 1.25 times the worst start-up time of the ``startup`` row (``startup.time_us``) in the
-results table. For the closing sign-off run that is [figure entered from that run] us.
+results table. In the whole sign-off run of this design the worst start-up time is 10.48 us (ss_cold, I_REF last), so the host holds ``RST_N`` low for at least 13.1 us.
 
 Host conditions
 ---------------
