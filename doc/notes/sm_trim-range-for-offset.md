@@ -23,3 +23,9 @@ The reference of sm_trim takes 13.5 of its 12.5 diode units instead of 11, so I_
 ## Next step
 
 Both margins are thin because the offset before trim is larger than budgeted. The lasting fix is a smaller sigma before trim, from the units' output copies and the input split (note on offset contributors), not a wider trim.
+
+## Lower full scale of the shared-C-line array
+
+The refit of the S-AC units for the shared C line flattened `h` and lowered full scale by about 11% (309.0 to 273.6 mV at tt). The trim step is `2 * I_T * R_L` against that full scale, so it rose with it, and the whole sign-off run on the revised array read `trim.max_step_pct` of 1.56, 1.58 and 1.61% at tt, ss_cold and ff_hot against 1.5%.
+
+The reference of `sm_trim` now takes 12 of the IB diode's 12.5 units instead of 13.5 (XPR12 and XPR13 removed), so `I_T` is 48 nA. `signoff sim signoff/skymargin.toml trim -j 3` then reads a largest step of 1.35, 1.35 and 1.40% and a range of 21.7, 20.9 and 20.9% at tt, ss_cold and ff_hot. In the same sign-off run the worst offset before trim over 20 seeds was 22.2% (sample 9), just outside the new range, so that seed saturates at the end code and keeps about 1% more residual than before. The residual row on 20 seeds is judged in the CI run of this design.
