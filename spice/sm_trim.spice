@@ -1,7 +1,8 @@
 .subckt sm_trim VDD VSS T0 T1 T2 T3 T4 DONE IB OUTP OUTN
 
 * BIT COMPLEMENTS
-XIT0P T0N T0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static logic
+* Minimum inverters, since the bits are static during a trial.
+XIT0P T0N T0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIT0N T0N T0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIT1P T1N T1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIT1N T1N T1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -17,54 +18,20 @@ XIDONEN DONEN DONE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 
 * IB DIODE
 * The trim unit I_T is 12/12.5 of IB over 10 reference units, 48 nA, which keeps the step
 * under 1.5% of the lower full scale of the shared-C-line array (about 21.5% of range at tt).
-* Each XPR copy below adds 4 nA to I_T.
-XPD0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 12.5 at 40 nA, L=2 for matching
-XPD1 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD2 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD3 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD4 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD5 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD6 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD7 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD8 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD9 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD10 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD11 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPD12 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit, so IB of 0.5 uA keeps 40 nA a unit
+* Each 2 um finger of XPR adds 4 nA to I_T.
+XPD IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=2 nf=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12 units of 2 um, L=2 for matching
+XPDH IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit, so IB of 0.5 uA keeps 40 nA a unit
 
 * REFERENCE
-XPR0 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 of 12.5 units, 0.48 uA into the reference
-XPR1 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPR2 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPR3 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPR4 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPR5 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPR6 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPR7 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPR8 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPR9 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPR10 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPR11 NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR0 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as a DAC unit, 10 units share 0.48 uA
-XR1 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR2 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR3 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR4 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR5 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR6 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR7 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR8 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR9 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPR NG IB VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=2 nf=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12 of 12.5 units, 0.48 uA into the reference
+XR NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=8 nf=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ten DAC units share 0.48 uA
 
 * CASCODE BIAS
 * A unit diode under a cascode diode puts each unit at Vds = Vgs, the same as the reference.
 * As the S-AC units start they hold OUTP and OUTN near VSS for about 3 us, and the steering
 * tails kick the cascode line through the cascode gates. Four units feed a diode stack four
 * times as wide, at the units' own density, so the line recovers 1.7 us sooner than with one.
-XPC0 NC IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of four units, 160 nA
-XPC1 NC IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPC2 NC IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPC3 NC IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC NC IB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 160 nA
 XCC NC NC NB VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four unit cascodes wide
 XCB NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four DAC units wide
 XCAPG NG VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF, holds the unit gates during switching
@@ -73,7 +40,7 @@ CWG NG VSS 5f $ wire load, gate line across 32 units
 CWC NC VSS 5f $ wire load, cascode line across 32 units
 
 * UNIT SINKS
-XU0_0 A0 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 54 nA
+XU0_0 A0 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, W*L=8 for about 4% match at 48 nA
 XK0_0 TAIL0 NC A0 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, short for headroom
 XU1_0 A1 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XK1_0 TAIL1 NC A1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -29,3 +29,7 @@ Both margins are thin because the offset before trim is larger than budgeted. Th
 The refit of the S-AC units for the shared C line flattened `h` and lowered full scale by about 11% (309.0 to 273.6 mV at tt). The trim step is `2 * I_T * R_L` against that full scale, so it rose with it, and the whole sign-off run on the revised array read `trim.max_step_pct` of 1.56, 1.58 and 1.61% at tt, ss_cold and ff_hot against 1.5%.
 
 The reference of `sm_trim` now takes 12 of the IB diode's 12.5 units instead of 13.5 (XPR12 and XPR13 removed), so `I_T` is 48 nA. `signoff sim signoff/skymargin.toml trim -j 3` then reads a largest step of 1.35, 1.35 and 1.40% and a range of 21.7, 20.9 and 20.9% at tt, ss_cold and ff_hot. In the same sign-off run the worst offset before trim over 20 seeds was 22.2% (sample 9), just outside the new range, so that seed saturates at the end code and keeps about 1% more residual than before. The residual row on 20 seeds is judged in the CI run of this design.
+
+## Merged devices
+
+The twelve unit copies of the IB diode, the twelve reference copies and the ten reference sinks are now single multi-finger devices (XPD, XPR and XR with `nf`), and the four cascode-bias copies are XPC. The kit scales each device's mismatch as 1/sqrt(l*w*mult), so a device of twelve fingers draws the same spread as twelve unit devices in parallel, but the seeds fall on other draws. With `signoff sim signoff/skymargin.toml offset --corner tt --samples 20 -j 2` the worst residual is 1.67% (sample 11) against 1.71% in the CI run at c93af24, and the worst offset before trim is again 22.2% (sample 9). `signoff sim signoff/skymargin.toml trim --corner tt` reads a range of 20.86% and a largest step of 1.35%.
