@@ -41,13 +41,47 @@ A scratch block bench held the four outputs of one `sm_input` and one `sm_wdac` 
 - `sm_input`: the drains of the long W=4 L=4 pMOS sources sit in the n-well at VDD and inject about 1.7 fF each of displacement current into VSS-referenced nodes. Sixteen units inject into LOOP, which the copies share out by k, and the four cancelling units at each `X+` pin take back the same amount, so `X+` was already balanced. DIFF takes eleven units, less the four that XMZ copies out of LOOP, and passes them to `X-`, where only the two cancelling units push back. A pMOS cascode between XPZ and DIFF had not helped (1.96% against 2.35% in the first round), because its source node does not follow VDD and the long device's injection still flows through it. The same injection into LOOP and VBC moved `IN` by 0.53 mV peak-to-peak, which the column's 1 pF turns into 3.3 nA.
 - `sm_wdac`: taking every pMOS junction out of the scratch DAC (ad, as, pd and ps at zero) left 1.8 nA of `W+ - W-`, so the junctions are not the whole path. The overlap capacitance of the switches and cascodes, whose gates sit at VDD or at PC, injects into the branch nodes of both cores alike, and the core at the low end of its range (h = 2 u0, loop crossover near 0.6 MHz) follows less of it than the other. PC followed VDD to only 94% at 1 MHz with 0.2 pF, and an ideally stiff PC removed about a third of `W+ - W-`. A 0.2 pF decoupling capacitor from IB or NCAS to its rail made no difference.
 
+## Paths inside the array
+
+Design 9907162, extracted array, point A, every figure a peak-to-peak `V_OD` in percent of full scale from the `.ac` deck. With every source rippling the deck reads 1.71% at tt, 1.84% at ss_cold and 1.56% at ff_hot, against 1.72, 1.95 and 1.56% from the transient row on the same design. By block, sm_array alone gives 3.24, 2.49 and 3.13%, sm_input 0.85, 0.71 and 0.84%, and sm_wdac 0.94, 0.73 and 0.91%. The array's term lies 100 to 180 degrees away from the other two, so the blocks partly cancel.
+
+The array was split in a scratch copy of the deck's run folder, where the extraction of sm_array takes its own supply source for each group of devices. Each pMOS keeps its source and well on the same source, so no body effect enters.
+
+| Group under ripple, rest of the macro quiet | tt | ss_cold |
+|---|---|---|
+| input copies: the XPA diodes and XPA1 to XPA3 of every unit | 4.35 | 4.13 |
+| IBU and its copies: the XPB slices, XPR1 to XPR3, XPC, XPT, XPK, XPG and XSUP | 4.58 | 4.64 |
+| extracted wiring capacitance to VDD | 2.39 | 2.96 |
+| loads | 0.17 | 1.60 |
+| array bias: XPB and XPC on IB | 0.13 | 0.16 |
+| nMOS drains on VDD: the clamps and XSUC | 0.015 | 0.018 |
+| whole array | 3.24 | 2.49 |
+
+These terms are large and nearly cancel, because a group that ripples alone moves its gate line against wiring and devices that stay still. They show where the array is sensitive but not what to change, so we held one line at a time instead, with 1 uF from the line to its rail and every source rippling.
+
+| Line held | tt | ss_cold |
+|---|---|---|
+| none | 1.71 | 1.84 |
+| IBU to VDD | 2.15 | 1.15 |
+| the sixteen A lines to VDD | 2.46 | 3.69 |
+| IBU and the A lines | 0.35 | 2.73 |
+| array bias, IB to VDD and NB to VSS | 1.64 | 1.72 |
+| NC to VSS | 3.43 | 4.23 |
+
+Setting `ad`, `as`, `pd` and `ps` of every pMOS in the array to zero moved the array's term from 2.49 to 2.43% and the macro from 1.84 to 1.75% at ss_cold. Unlike in the DAC, the n-well junctions are not the array's path.
+
+- IBU follows VDD to only 92% at 1 MHz at tt and at ss_cold, so the source-gate voltage of every IBU copy moves by about 4 mV peak-to-peak. The line feeds 2 uA into sixteen diode slices and carries about 1.3 pF of extracted wiring to nets that do not follow VDD (815 fF to VSS, 144 fF to the OC nodes, 136 fF to the NR nodes and 121 fF to NC), besides the gate-drain overlap of about 1900 um of pMOS width. The reference branches, the offset sources, XPT and, through XPC and NC, the C sinks all take this ripple. NC moves by 1.9 mV peak-to-peak at ss_cold.
+- The A lines of channel 0 follow VDD to 85 to 97% through the XPA diodes, and they pass the pin ripple of sm_input and sm_wdac to the input copies.
+- The output keeps what is left of the IBU term against the rest. As phasors, the IBU term is 2.97% at ss_cold and 2.38% at tt, and the rest is 1.15% and 2.15%, 171 and 136 degrees away. Holding NC alone raises the figure, since C then no longer follows the IBU ripple of the reference branches.
+- Holding both IBU and the A lines leaves 0.35% at tt but 2.73% at ss_cold, so one more term appears at ss_cold. It was not located.
+
 ## Allotments at ss_cold
 
 Each path gets a share of point A at ss_cold, added as magnitudes so that any phase is covered.
 
 | Path | Before (%) | Allotment (%) | After attempt 1 (%) |
 |---|---|---|---|
-| sm_array: unit input copies against the C sink, loads | 1.87 | 0.12 | 1.95 (not changed here) |
+| sm_array: IBU copies (reference, offsets, C) against the input copies | 1.87 | 0.12 | 1.95 (not changed here) |
 | sm_input: `X-` subtraction and `IN` | 1.06 | 0.07 | 0.16 |
 | sm_wdac: core following and pedestals | 0.92 | 0.08 | 0.34 |
 | pin buffers and clock gate | 0.060 | 0.03 | 0.056 |
@@ -67,12 +101,14 @@ The pin buffers sit in the top level, and their share is halved by the allotment
 
 ## Attempts on the row, revised design
 
-Each was run with `signoff sim signoff/skymargin.toml ripple --corner CORNER` on the extracted array.
+Each was run with `signoff sim signoff/skymargin.toml ripple --corner CORNER` on the extracted array, except attempt 2, which ran through a scratch configuration.
 
 | Attempt | Commit | tt (%) | ss_cold (%) | ff_hot (%) |
 |---|---|---|---|---|
 | before the revision | 81da5bc | 2.24 | 3.70 | 1.99 |
 | 1: the changes above | 3ff387e | 1.71 | 2.28 | 1.55 |
+| design as it stands | c93af24 | 1.72 | 1.95 | 1.56 |
+| 2: 20 pF from VDD to IBU, scratch extraction | 9907162 | 1.75 | 0.50 | 1.33 |
 
 The `.ac` split of attempt 1 at ss_cold reads 2.21% at point A with every source rippling, 0.07 points under the transient. The array, whose copies and C sink are not part of this change, now carries most of what is left.
 
@@ -145,3 +181,19 @@ The 1 pF capacitor was not kept. After the start-up path pulls PC down, PC retur
 `signoff sim signoff/skymargin.toml offset --corner tt --samples 20 -j 2` on 3ff387e reads a worst residual of 15.3% (sample 10, three of 20 seeds over 3%) and offsets before trim of up to 36.6%, against 2.43% and 19.7% in the last whole sign-off run. The full scale spreads from 244 to 350 mV over the seeds. We put this down to the minimum W=0.42 L=0.15 top devices of the composite sources in `sm_input`, whose mismatch now sets the split currents, with the DAC's L=4 sinks adding to it. This was not confirmed by a run. Attempt 1 was therefore not kept. `sm_input` and `sm_wdac` are back at their sizes of df25662 (the source groups as single devices, no change at a corner), and the ripple row stands on the revised array alone (the table of the whole sign-off run in the README).
 
 The next attempt keeps the composite sources with top devices sized for matching (the long device's area, not the minimum), or drops them and cancels the well injection on `X-` alone. The DAC's faster core with the higher floor also costs 0.75 uA, which the power row, met on the revised array with 0.3 uW to spare, cannot carry without a cut elsewhere.
+
+## Attempt 2: IBU decoupled to VDD
+
+A capacitor from VDD to IBU lets the line follow VDD without drawing its charging current through the diode slices, and it adds no standing current. In the `.ac` deck at ss_cold, 5 pF gave 1.24% and 20 pF gave 0.33%, with 1.75% at tt and 1.34% at ff_hot for 20 pF. The transient row was then run on a copy of the extraction with 20 pF from VDD to IBU, through a scratch copy of `signoff/skymargin.toml` whose sm_array points at it:
+
+```
+signoff sim SCRATCH ripple --corner CORNER
+```
+
+It read 1.75% at tt, 0.50% at ss_cold and 1.33% at ff_hot. At ss_cold the smaller IBU term happens to cancel the rest, but at tt the rest alone is 2.15%. The capacitor works against the diode slices' transconductance of about 60 uS (2 uA in weak inversion), so below about 10 pF it barely acts at 1 MHz. 20 pF would also take at least 2400 um2 of pMOS gate, and IBU, which starts from the 2 uA of XNS, would take about 8 us to fall by 0.8 V, with the start-up row already over its limit. The attempt was not kept and the design is unchanged.
+
+### Next steps
+
+- Lower the capacitance of IBU to nets that do not follow VDD. It can run beside VDD, the way the shielding already sets the quiet lines between the rails, and away from the OC, NR and NC nodes. Each change is checked with the `.ac` deck before the transient.
+- The IBU and input terms are each several percent and cancel down to about 2%. A balance found at one corner did not hold at the others, so both terms must shrink.
+- Locate the term left at ss_cold with IBU and the A lines held.
