@@ -194,6 +194,6 @@ It read 1.75% at tt, 0.50% at ss_cold and 1.33% at ff_hot. At ss_cold the smalle
 
 ### Next steps
 
-- Lower the capacitance of IBU to nets that do not follow VDD. It can run beside VDD, the way the shielding already sets the quiet lines between the rails, and away from the OC, NR and NC nodes. Each change is checked with the `.ac` deck before the transient.
+- Lower the capacitance of IBU to nets that do not follow VDD. Setting IB beside VDD wherever the shielding already holds both rails (a scratch change to `layout/sm_array.tcl`) left 834 fF to VSS against 815 fF, cut OC from 144 to 88 fF and added 53 fF to S, so the capacitance to VSS does not come from neighbouring tracks. Where it does come from is the next thing to find in the drawing. Each change is checked with the `.ac` deck before the transient.
 - The IBU and input terms are each several percent and cancel down to about 2%. A balance found at one corner did not hold at the others, so both terms must shrink.
 - Locate the term left at ss_cold with IBU and the A lines held.
