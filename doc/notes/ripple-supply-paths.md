@@ -70,7 +70,7 @@ These terms are large and nearly cancel, because a group that ripples alone move
 
 Setting `ad`, `as`, `pd` and `ps` of every pMOS in the array to zero moved the array's term from 2.49 to 2.43% and the macro from 1.84 to 1.75% at ss_cold. Unlike in the DAC, the n-well junctions are not the array's path.
 
-- IBU follows VDD to only 92% at 1 MHz at tt and at ss_cold, so the source-gate voltage of every IBU copy moves by about 4 mV peak-to-peak. The line feeds 2 uA into sixteen diode slices and carries about 1.3 pF of extracted wiring to nets that do not follow VDD (815 fF to VSS, 144 fF to the OC nodes, 136 fF to the NR nodes and 121 fF to NC), besides the gate-drain overlap of about 1900 um of pMOS width. The reference branches, the offset sources, XPT and, through XPC and NC, the C sinks all take this ripple. NC moves by 1.9 mV peak-to-peak at ss_cold.
+- IBU follows VDD to only 92% at 1 MHz at tt and at ss_cold, so the source-gate voltage of every IBU copy moves by about 4 mV peak-to-peak. Its sixteen diode slices carry the 2 uA of XNS, and the line has about 1.3 pF of extracted wiring to nets that do not follow VDD (815 fF to VSS, 144 fF to the OC nodes, 136 fF to the NR nodes and 121 fF to NC), besides the gate-drain overlap of about 1800 um of pMOS copies. The reference branches, the offset sources, XPT and, through XPC and NC, the C sinks all take this ripple. NC moves by 1.9 mV peak-to-peak at ss_cold.
 - The A lines of channel 0 follow VDD to 85 to 97% through the XPA diodes, and they pass the pin ripple of sm_input and sm_wdac to the input copies.
 - The output keeps what is left of the IBU term against the rest. As phasors, the IBU term is 2.97% at ss_cold and 2.38% at tt, and the rest is 1.15% and 2.15%, 171 and 136 degrees away. Holding NC alone raises the figure, since C then no longer follows the IBU ripple of the reference branches.
 - Holding both IBU and the A lines leaves 0.35% at tt but 2.73% at ss_cold, so one more term appears at ss_cold. It was not located.
