@@ -53,6 +53,7 @@ xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 .control
 set num_threads=1
+option klu
 dc vindex 0 33 1
 
 * FULL SCALE
