@@ -15,10 +15,10 @@ Each bench was run once at ss_cold with `signoff sim signoff/skymargin.toml BENC
 | stability | 342.7 | 339.4 | |
 | weights | 276.4 | 275.0 | |
 | offset | 216.2 | 1303.0 | 20 samples side by side, about 65 s each |
-| trim | 201.9 | 201.1 | |
+| trim | 201.9 | 201.1 | before KLU, 148.1 s with it |
 | settling | 135.2 | 132.8 | 9.1 us, two pixel and two weight edges |
 | comparator | 115.0 | 113.0 | 20 samples one after another |
-| power | 70.2 | 69.3 | |
+| power | 70.2 | 69.3 | before KLU, 53.4 s with it |
 | system | 69.1 | 68.4 | |
 | flow | 63.8 | 66.5 | no corners, one run |
 | startup | 52.8 | 51.5 | |
@@ -60,10 +60,21 @@ We split `settling` into a pixel-step deck (rising edge at 100 ns, falling edge 
 
 The weight write alone gives the same figures to the printed digits, but it takes as long as the whole bench, because the time steps are spent on the slow weight edges. The split would shorten the longest run by 1.6 s and add about 67 s of CPU at each corner, in a stage that is set by its CPU time. The falling pixel edge also reads differently when no weight write precedes it. At ss_cold it sets `time_ns`, which would move from 345.0629 to 343.9835 ns, so the split would change the `settling` row. The `settling` bench is kept as it was.
 
+## Decks solved with KLU
+
+`power` and `trim` had no `option klu`. With it, each was run again at ss_cold (`signoff sim signoff/skymargin.toml BENCH --corner ss_cold -j 1`) and every figure that ngspice and the post command print, and every row value, matched the run without it to the printed digits.
+
+| Bench | Wall without KLU (s) | with KLU (s) | Figures at ss_cold, both runs |
+|---|---|---|---|
+| power | 70.2 | 53.4 | `total_uw` 225.544, `calibration_uw` 216.666, `mac_minus_uw` 225.235, `vod_plus_mv` 273.417, `vod_minus_mv` -313.959 |
+| trim | 201.9 | 148.1 | `range_pct` 20.8532, `max_step_pct` 1.34555, `least_fall_pct` 1.34488, `vod_code0_mv` 61.1888, `vod_code31_mv` -61.1877, `full_scale_mv` 293.424 |
+
+Two more decks were tried and not changed. `startup` moved from 10.479 to 10.509 us with KLU, and `comparator` (20 samples) took 123.4 s against 115.0 s without it.
+
 ## Expected effect and what is left
 
-With the sm_sac fault on the `system` bench, the faults stage is expected to be set by the trim fault, two rounds of about 200 s on its 2 cores. This estimate comes from the runs above and not from a whole CI run. It would shorten CI by about 15 minutes, to about 52 minutes, which is still above the target.
+With the sm_sac fault on the `system` bench, the faults stage is expected to be set by the trim fault, two rounds of about 150 s on its 2 cores now that `trim` solves with KLU. This estimate comes from the runs above and not from a whole CI run. It would shorten CI by about 17 minutes, to about 50 minutes, which is still above the target.
 
-The remaining time is in the spec stage, which is limited by CPU time. Its largest parts are the 20 samples of `offset` at three corners (about 65 CPU minutes), the `mac` grid that both `mac` and `model` simulate at each corner (about 36 CPU minutes), `weights` and `trim`. Every deck change that makes these faster must leave their figures unchanged to the printed digits, which was not tried here. `stability` takes 340 s at ss_cold, far more than the others of its kind, and is worth a look first.
+The remaining time is in the spec stage, which is limited by CPU time. Its largest parts are the 20 samples of `offset` at three corners (about 65 CPU minutes), the `mac` grid that both `mac` and `model` simulate at each corner (about 36 CPU minutes), `stability` and `weights`. `offset`, `mac` and `weights` already solve with KLU, and no other change to these decks was tried. `stability` takes 340 s at ss_cold, far more than the others of its kind, and is worth a look first.
 
 signoff starts the runs of the spec stage in the order of the rows that first name their benches, and the `model`, `stability` and `weights` runs are named by rows near the end. They therefore start last and keep the stage running on a few cores at its end. This follows from signoff's code and was not measured.
