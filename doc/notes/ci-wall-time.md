@@ -69,7 +69,7 @@ The weight write alone gives the same figures to the printed digits, but it take
 | power | 70.2 | 53.4 | `total_uw` 225.544, `calibration_uw` 216.666, `mac_minus_uw` 225.235, `vod_plus_mv` 273.417, `vod_minus_mv` -313.959 |
 | trim | 201.9 | 148.1 | `range_pct` 20.8532, `max_step_pct` 1.34555, `least_fall_pct` 1.34488, `vod_code0_mv` 61.1888, `vod_code31_mv` -61.1877, `full_scale_mv` 293.424 |
 
-Three more decks were tried and not changed. `startup` moved from 10.479 to 10.509 us with KLU, and `comparator` (20 samples) took 123.4 s against 115.0 s without it. KLU in `model_blocks.sp` gave the same parameter file at ss_cold, but the `model` run took 425.4 s against 368.5 s, because its length is set by the `mac` grid beside the block runs.
+Three more decks were tried and not changed. `startup` moved from 10.479 to 10.509 us with KLU, and `comparator` (20 samples) took 123.4 s against 115.0 s without it. KLU in `model_blocks.sp` gave the same parameter file at ss_cold, but the `model` run took 425.4 s against 368.5 s on the loaded machine, and its length is set by the `mac` grid that runs beside the block runs.
 
 ## Expected effect and what is left
 
