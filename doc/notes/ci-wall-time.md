@@ -44,9 +44,11 @@ The fault bends h(a) in every unit. The mean error of the whole macro stays unde
 | ss_cold | 3.2666 | 8.3062 | 4.1552 |
 | ff_hot | 4.9133 | 9.4183 | 4.2999 |
 
-We added the row `function_worst`, which bounds `system.mac_worst_pct` at 6% of full scale, the bound of `mac_worst` on the `mac` grid, and aimed the fault at it. The `system` bench takes about 70 to 100 s, a quarter of the `model` bench. The `weights` bench was also tried and does not catch the fault (0.2068 LSB at ss_cold against 0.1263 LSB clean, bound 0.5 LSB).
+We tried a row `function_worst`, which bounds `system.mac_worst_pct` at 6% of full scale (the bound of `mac_worst` on the `mac` grid), with the fault aimed at it. The `system` bench takes about 70 to 100 s, a quarter of the `model` bench. The `weights` bench was also tried and does not catch the fault (0.2068 LSB at ss_cold against 0.1263 LSB clean, bound 0.5 LSB).
 
 The fault was checked with signoff's own faults check, `signoff run build/h3/sacfault.toml --only faults -j 2`, on the tree of 8c8047f. That configuration is not committed. It holds the corners of the limits file, the cells, the `system` bench, the `function_worst` row and this one fault, because with the whole configuration `--only faults` first reruns every spec row without the fault. The check passed in 304 s for the clean and the planted runs together, caught by `spec:function_worst` with all three corners outside the bound. The clean column above comes from its clean run, and the fault columns from its planted run.
+
+The change was not kept. The specification's section on sign-off asks that one of the two circuit faults move a figure of the model, and the sm_sac fault is that one, so it stays on `model_agreement` and the faults stage keeps its two rounds of the `model` bench.
 
 ## Settling split, tried and not kept
 
@@ -73,7 +75,7 @@ Three more decks were tried and not changed. `startup` moved from 10.479 to 10.5
 
 ## Expected effect and what is left
 
-With the sm_sac fault on the `system` bench, the faults stage is expected to be set by the trim fault, two rounds of about 150 s on its 2 cores now that `trim` solves with KLU. This estimate comes from the runs above and not from a whole CI run. It would shorten CI by about 17 minutes, to about 50 minutes, which is still above the target.
+With `trim` on KLU, the trim fault's rounds shorten by about a quarter, and the faults stage stays set by the sm_sac fault's rounds of the `model` bench. This estimate comes from the runs above and not from a whole CI run.
 
 The remaining time is in the spec stage, which is limited by CPU time. Its largest parts are the 20 samples of `offset` at three corners (about 65 CPU minutes), the `mac` grid that both `mac` and `model` simulate at each corner (about 36 CPU minutes), `stability` and `weights`. `offset`, `mac` and `weights` already solve with KLU, and no other change to these decks was tried. `stability` takes 340 s at ss_cold, far more than the others of its kind, and is worth a look first.
 
