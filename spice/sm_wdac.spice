@@ -148,6 +148,18 @@ XRN1 NN1 NN1 SN VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145
 XRN2 NN2 NN2 SN VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRN3 NN3 NN3 SN VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* BRANCH CLAMPS
+* A core whose code falls by many units cuts its rectifiers off, and its sinks then pull the
+* branch nodes to VSS. Each clamp holds its node about one lvt Vgs below NCAS until h has
+* followed, so the rectifiers take over at once instead of after a slow recharge. It is off
+* in steady state.
+XZP1 VDD NCAS NP1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XZP2 VDD NCAS NP2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XZP3 VDD NCAS NP3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XZN1 VDD NCAS NN1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XZN2 VDD NCAS NN2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XZN3 VDD NCAS NN3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * OUTPUT COPIES
 * Each copy sinks 3h and a pedestal source returns 3 h0 = 6 u0, so its pin sinks 3(h - h0).
 XOP1 QP1 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain 3, same unit as the branch sinks
