@@ -58,6 +58,9 @@ XSUN SUG CREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2
 XSU PC SUG VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off below 0.1 V on its gate
 * CREF carries 1.2 pF of gate, so SUG also lifts it directly and the reference only trims it.
 XSC VDD SUG CREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower, off once SUG falls
+* NCAS carries the gates of every nMOS cascode and clamp and is otherwise charged by 2 u0
+* alone, so the same kick lifts it to within a few hundred millivolts of its level.
+XSK VDD SUG NCAS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower, off once SUG falls
 
 * STEERED OFFSETS
 XS01 T01 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 0, 1 u0 into branch 1
