@@ -59,7 +59,7 @@ XSU PC SUG VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 p
 * CREF carries 1.2 pF of gate, so SUG also lifts it directly and the reference only trims it.
 XSC VDD SUG CREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower, off once SUG falls
 * NCAS carries the gates of every nMOS cascode and clamp and is otherwise charged by 2 u0
-* alone, so the same kick lifts it to within a few hundred millivolts of its level.
+* alone, so the same kick lifts it while SUG is high.
 XSK VDD SUG NCAS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower, off once SUG falls
 
 * STEERED OFFSETS
@@ -183,9 +183,9 @@ XFN2 QN2 PC EN2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.12
 XKN2 WN2 NCAS QN2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * WIRE LOADS
-CWSP SP VSS 5f $ wire load, gate line of nine sinks
-CWSN SN VSS 5f $ wire load, gate line of nine sinks
-CWIB IB VSS 10f $ wire load, bias line across the block
-CWPC PC VSS 10f $ wire load, cascode line across the block
-CWNC NCAS VSS 5f $ wire load, nMOS cascode line
+CWSP SP VSS 5f $ gate line of nine sinks
+CWSN SN VSS 5f $ gate line of nine sinks
+CWIB IB VSS 10f $ bias line across the block
+CWPC PC VSS 10f $ cascode line across the block
+CWNC NCAS VSS 5f
 .ends
