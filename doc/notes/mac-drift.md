@@ -17,3 +17,18 @@ At tt and ff_hot the three largest drifts (6.2 to 7.0 mV) follow the grid's firs
 ## Fix
 
 The row stays as it is, and it stands open in signoff/pending until the weight DAC's standing floor is in. The datasheet tells the host to allow the weight-write time after a weight write.
+
+## After the DAC's branch clamps
+
+The branch clamps take the weight DAC's slow recovery out of the weight write (782 ns against 1218 ns at ss_cold), but `signoff sim signoff/skymargin.toml mac --corner ss_cold` on b587d9a still reads 2.84% for `mac.drift_pct` (8.33 mV), against 2.82% in the CI run at c93af24. The largest drifts in that run are not at the DAC's floor:
+
+| Point (line of mac_points.txt) | Pixels (uA) | Weights | Drift (mV) |
+|---|---|---|---|
+| 9 | 0, 1.25, 0, 1.25 | 2, -8, 2, -8 | 8.33 |
+| 17 | 0.25, 1, 0.25, 1 | 0, -6, 0, -6 | 7.84 |
+| 8 | 0, 1, 0, 1 | 0, -8, 0, -8 | 7.63 |
+| 71 | 1.75, 1, 1.75, 1 | 0, 6, 0, 6 | 7.56 |
+| 80 | 2, 1, 2, 1 | 0, 7, 0, 7 | 6.88 |
+| 5 | 0, 0.25, 0, 0.25 | -6, -8, -6, -8 | 5.10 |
+
+Each of the five largest has channels 1 and 3 at a pixel of 1 or 1.25 uA, near the input stage's mid-scale, with channels 0 and 2 at weight 0 or 2. The first step of the grid, which leaves weight -8, now comes sixth. The slow element is therefore in the input stage or the S-AC units near a pixel of 1 uA, not in the weight DAC. We have not bisected it further.

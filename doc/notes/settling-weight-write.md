@@ -13,3 +13,7 @@ Each figure comes from `signoff sim signoff/skymargin.toml settling --corner X` 
 The weight write is slow because the DAC cores run on units of about 10 nA through long devices. The row `weight_step` bounds it at 1171 ns, the first measured worst (ss_cold), and the bound is only lowered from here on. The datasheet tells the host to allow this time after a weight write and that the 200 ns `settling` row is judged on the pixel step.
 
 The bench now simulates 9.1 us instead of 3.1 us. Each of these runs took about 4 minutes of wall time, with a second simulation sharing the machine.
+
+## Branch clamps
+
+The slow part of the weight write was the core whose code falls, whose branch nodes collapse while its gate line is discharged by C alone (note on the weight DAC's branch clamps). With a clamp on each branch node, `signoff sim signoff/skymargin.toml settling --corner ss_cold` on b587d9a reads 782.2 ns for `weight_step_ns` (767.6 ns from -8 to +7 and 782.2 ns back), against 1218 ns in the CI run at c93af24. The pixel step is unchanged at 345.1 ns and `weight_overshoot_mv` reads 30.6 mV. The tt and ff_hot corners were not run on this design.
