@@ -28,7 +28,7 @@ With the clamps in, a higher floor gains only 30 to 60 ns, and it would cost 9 u
 
 ## Rows on the clamped design
 
-Each was run once on b587d9a with `signoff sim signoff/skymargin.toml BENCH --corner CORNER`, extracted array, no mismatch.
+Each was run once with `signoff sim signoff/skymargin.toml BENCH --corner CORNER`, extracted array, no mismatch, on b587d9a, except `weights`, which ran on 750dc39 (the same cores with the start-up kick on NCAS, which is off in operation).
 
 | Row | Limit | Corner | Before (c93af24) | With the clamps |
 |---|---|---|---|---|
