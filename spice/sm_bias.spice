@@ -42,4 +42,26 @@ XC9 IB_ARR NC N9 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd
 XM10 N10 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC10 IB_TRIM NC N10 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* DAC LINE PULL-DOWN
+* Each DAC line carries about 1300 um2 of pMOS gate, which the 0.5 uA output alone pulls
+* from VDD to its level in about 7 us after a late IREF. A detector of eight DAC units holds
+* KD high once the line is biased. Until then KD sits low and XKS adds 1 uA of IREF's copy
+* to the line. The extra path is off in operation and costs the detectors' 20 nA each.
+XKD0 KD0 IB_DAC0 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight DAC units, about 80 nA once the line is biased
+XKP0 KD0 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 20 nA
+XKS0 KB0 KD0 IB_DAC0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKM0 KB0 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA while the switch is on
+XKD1 KD1 IB_DAC1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP1 KD1 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKS1 KB1 KD1 IB_DAC1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKM1 KB1 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKD2 KD2 IB_DAC2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP2 KD2 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKS2 KB2 KD2 IB_DAC2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKM2 KB2 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKD3 KD3 IB_DAC3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP3 KD3 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKS3 KB3 KD3 IB_DAC3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKM3 KB3 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 .ends sm_bias
