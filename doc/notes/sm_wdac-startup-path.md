@@ -73,3 +73,20 @@ The path costs 31 nA of standing current. The `startup` bench still names each u
 | ff_hot | 2.88 | 8.66 | sm_wdac 0, XCD | C line replica |
 
 Before the shared line the row read 12.3, 14.0 and 10.6 us, with a unit's C reference last at every corner. The C line now settles well inside the row in both cases, and the row at ss_cold is set by the weight DAC's bias, 0.5 us over the limit. The bench's replicas must be pointed at the shared net before the row can be judged by CI.
+
+## Attempts on the revised design
+
+Each row is the `startup` row from `signoff sim signoff/skymargin.toml startup --corner CORNER` (extracted array), in us. Every time shown is the IREF-last case, which is the larger at every corner.
+
+| Attempt | Commit | tt | ss_cold | ff_hot | Slowest in the IREF case |
+|---|---|---|---|---|---|
+| 1: start-up path of the shared C line | 18bb1e7 (scratch bench) | 8.97 | 10.50 | 8.66 | sm_wdac 0 (XPCS, XKB, XCD) |
+| CI run | c93af24 | 8.96 | 10.48 | 8.66 | sm_wdac 0 (XPCS, XKB, XCD) |
+| 2: the DAC's kick also lifts NCAS (XSK) | 750dc39 | 8.72 | 10.15 | | sm_wdac 0, XKB at ss_cold |
+| 3: pull-down on each DAC line in sm_bias | d949f47 | 7.94 | 9.95 | 7.60 | C line replica (xrep_nc) |
+
+Attempt 2 gained only 0.3 us. Printing the nodes of DAC 0 every 0.5 us after IREF stepped on at ss_cold (a scratch copy of the bench's deck that runs the IREF case alone) showed why. IREF was settled within 1 us, but IB_DAC0 fell from VDD (1.62 V) to its level of 0.57 V only 7.5 us after IREF, at about 0.15 V/us. The line carries 163 DAC units of W=1 L=8 pMOS gate (about 1300 um2), and only the 0.5 uA output of sm_bias pulls it down. While IB sits at VDD, XSUP is off, so the DAC's own start-up path cannot act before the line arrives. CREF, PC and NCAS then settled within 2.5 us.
+
+Attempt 3 adds a pull-down to each DAC line in sm_bias. A detector of eight DAC units (gate on the line) pulls its node KD up once the line is near its level, and an IREF copy of about 20 nA pulls KD down before that. While KD is low, a small pMOS switch from the line passes another 1 uA from a copy of IREF. The path is off in operation and costs the four detectors about 0.11 uA (`blk_bias` at tt reads 0.90 uA of own supply current against 0.79 uA, with the same output error of 0.47%), and `power` at tt reads 259.34 uW against 259.14 uW. With IREF absent the pull-down carries no current, so a missing reference still leaves the DACs off.
+
+The row is now met at every corner, with 0.05 us of margin at ss_cold, where the array's C line replica is last. The weight DAC no longer sets it at any corner.
