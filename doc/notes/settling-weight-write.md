@@ -16,4 +16,10 @@ The bench now simulates 9.1 us instead of 3.1 us. Each of these runs took about 
 
 ## Branch clamps
 
-The slow part of the weight write was the core whose code falls, whose branch nodes collapse while its gate line is discharged by C alone (note on the weight DAC's branch clamps). With a clamp on each branch node, `signoff sim signoff/skymargin.toml settling --corner ss_cold` on b587d9a reads 782.2 ns for `weight_step_ns` (767.6 ns from -8 to +7 and 782.2 ns back), against 1218 ns in the CI run at c93af24. The pixel step is unchanged at 345.1 ns and `weight_overshoot_mv` reads 30.6 mV. The tt and ff_hot corners were not run on this design.
+The slow part of the weight write was the core whose code falls, whose branch nodes collapse while its gate line is discharged by C alone (note on the weight DAC's branch clamps). With a clamp on each branch node, `signoff sim signoff/skymargin.toml settling --corner ss_cold` on b587d9a reads 782.2 ns for `weight_step_ns` (767.6 ns from -8 to +7 and 782.2 ns back), against 1218 ns in the CI run at c93af24. The pixel step is unchanged at 345.1 ns and `weight_overshoot_mv` reads 30.6 mV. The other corners were run on d949f47, which adds only start-up devices that are off in operation:
+
+| Corner | `weight_step_ns` (-8 to +7, +7 to -8) | `weight_overshoot_mv` | `time_ns` |
+|---|---|---|---|
+| tt | 715.3 (715.3, 446.6) | 19.8 | 356.2 |
+| ss_cold (b587d9a) | 782.2 (767.6, 782.2) | 30.6 | 345.1 |
+| ff_hot | 645.4 (645.4, 477.8) | 10.6 | 369.8 |
