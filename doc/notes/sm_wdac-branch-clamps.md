@@ -41,3 +41,5 @@ Each was run once with `signoff sim signoff/skymargin.toml BENCH --corner CORNER
 | `power.total_uw` | at most 260 uW | tt | 259.15 | 259.14 |
 
 The `weights` figure before the change is from the same command on c93af24, run here. The mac drift is not set by the DAC (note on MAC drift).
+
+The residual offset on 20 seeds reads 1.13% at worst on d949f47, which also carries the start-up changes. The run in between read 9.63% because the added devices draw the seeds afresh (note on the residual offset's draws).
