@@ -58,6 +58,9 @@ XSUN SUG CREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2
 XSU PC SUG VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off below 0.1 V on its gate
 * CREF carries 1.2 pF of gate, so SUG also lifts it directly and the reference only trims it.
 XSC VDD SUG CREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower, off once SUG falls
+* NCAS carries the gates of every nMOS cascode and clamp and is otherwise charged by 2 u0
+* alone, so the same kick lifts it while SUG is high.
+XSK VDD SUG NCAS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower, off once SUG falls
 
 * STEERED OFFSETS
 XS01 T01 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 0, 1 u0 into branch 1
@@ -148,6 +151,18 @@ XRN1 NN1 NN1 SN VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145
 XRN2 NN2 NN2 SN VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRN3 NN3 NN3 SN VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* BRANCH CLAMPS
+* A core whose code falls by many units cuts its rectifiers off, and its sinks then pull the
+* branch nodes to VSS. Each clamp holds its node about one lvt Vgs below NCAS until h has
+* followed, so the rectifiers take over at once instead of after a slow recharge. It is off
+* in steady state.
+XZP1 VDD NCAS NP1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XZP2 VDD NCAS NP2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XZP3 VDD NCAS NP3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XZN1 VDD NCAS NN1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XZN2 VDD NCAS NN2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XZN3 VDD NCAS NN3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * OUTPUT COPIES
 * Each copy sinks 3h and a pedestal source returns 3 h0 = 6 u0, so its pin sinks 3(h - h0).
 XOP1 QP1 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain 3, same unit as the branch sinks
@@ -168,9 +183,9 @@ XFN2 QN2 PC EN2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.12
 XKN2 WN2 NCAS QN2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * WIRE LOADS
-CWSP SP VSS 5f $ wire load, gate line of nine sinks
-CWSN SN VSS 5f $ wire load, gate line of nine sinks
-CWIB IB VSS 10f $ wire load, bias line across the block
-CWPC PC VSS 10f $ wire load, cascode line across the block
-CWNC NCAS VSS 5f $ wire load, nMOS cascode line
+CWSP SP VSS 5f $ gate line of nine sinks
+CWSN SN VSS 5f $ gate line of nine sinks
+CWIB IB VSS 10f $ bias line across the block
+CWPC PC VSS 10f $ cascode line across the block
+CWNC NCAS VSS 5f
 .ends
