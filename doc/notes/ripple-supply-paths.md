@@ -73,7 +73,27 @@ Setting `ad`, `as`, `pd` and `ps` of every pMOS in the array to zero moved the a
 - IBU follows VDD to only 92% at 1 MHz at tt and at ss_cold, so the source-gate voltage of every IBU copy moves by about 4 mV peak-to-peak. Its sixteen diode slices carry the 2 uA of XNS, and the line has about 1.3 pF of extracted wiring to nets that do not follow VDD (815 fF to VSS, 144 fF to the OC nodes, 136 fF to the NR nodes and 121 fF to NC), besides the gate-drain overlap of about 1800 um of pMOS copies. The reference branches, the offset sources, XPT and, through XPC and NC, the C sinks all take this ripple. NC moves by 1.9 mV peak-to-peak at ss_cold.
 - The A lines of channel 0 follow VDD to 85 to 97% through the XPA diodes, and they pass the pin ripple of sm_input and sm_wdac to the input copies.
 - The output keeps what is left of the IBU term against the rest. As phasors, the IBU term is 2.97% at ss_cold and 2.38% at tt, and the rest is 1.15% and 2.15%, 171 and 136 degrees away. Holding NC alone raises the figure, since C then no longer follows the IBU ripple of the reference branches.
-- Holding both IBU and the A lines leaves 0.35% at tt but 2.73% at ss_cold, so one more term appears at ss_cold. It was not located.
+- Holding both IBU and the A lines leaves 0.35% at tt but 2.73% at ss_cold, so one more term appears at ss_cold. It enters at the loads and is located below.
+
+### The term left at ss_cold
+
+With IBU and the A lines held as above, one more line was held at a time at ss_cold. The load ends were held by moving the VDD end of both loads to a supply that does not ripple.
+
+| Held besides IBU and the A lines, ss_cold | `V_OD` (%) |
+|---|---|
+| nothing more | 2.73 |
+| NC to VSS | 2.51 |
+| NR1 to NR3 of every unit to VSS | 2.50 |
+| VG of every unit to VSS | 2.51 |
+| VC of every unit to VSS | 2.64 |
+| OC of every unit to VSS | 10.7 |
+| S of every unit to VSS | 1.23 |
+| load ends | 1.19 |
+| S of every unit and the load ends | 0.11 |
+
+Holding OC takes the units' signal current off the outputs, so that row shows only that OC carries the signal. The rest splits into two parts of about 1.2% each, nearly in phase (39 and 41 degrees). One enters at the loads and reaches `V_OD` without passing S, and the other reaches S by a path that holding NC, the NR nodes, VG or VC does not remove. Together with IBU and the A lines they leave 0.11%.
+
+The load path comes from the output cascodes. At point A at ss_cold, OUTN sits at 0.646 V and the OC nodes of the eight OUTN units at 0.628 V, because VC is 1.377 V (two W=0.42 L=2 diodes at 62 nA, each near 0.69 V at -20 C). The cascode XNK of each OUTN unit then has 18 mV across it and works in triode, with 13 uS of output conductance against 0.44 uS on the OUTP side. The ripple that the load passes to OUTN reaches OC unattenuated, and from there the drains of XMH and XPT. At tt OUTN sits at 0.89 V, the cascodes stay saturated and the loads alone give 0.17%, against 1.60% at ss_cold. The note "sm_array: output cascode headroom at ss_cold" describes the cascode bias.
 
 ## Allotments at ss_cold
 
@@ -101,7 +121,7 @@ The pin buffers sit in the top level, and their share is halved by the allotment
 
 ## Attempts on the row, revised design
 
-Each was run with `signoff sim signoff/skymargin.toml ripple --corner CORNER` on the extracted array, except attempt 2, which ran through a scratch configuration.
+Each was run with `signoff sim signoff/skymargin.toml ripple --corner CORNER` on the extracted array, except attempts 2 and 3, which ran through a scratch configuration.
 
 | Attempt | Commit | tt (%) | ss_cold (%) | ff_hot (%) |
 |---|---|---|---|---|
@@ -109,6 +129,8 @@ Each was run with `signoff sim signoff/skymargin.toml ripple --corner CORNER` on
 | 1: the changes above | 3ff387e | 1.71 | 2.28 | 1.55 |
 | design as it stands | c93af24 | 1.72 | 1.95 | 1.56 |
 | 2: 20 pF from VDD to IBU, scratch extraction | 9907162 | 1.75 | 0.50 | 1.33 |
+| design as it stands, after the trim DAC's devices were merged | 35e12b4 | 1.72 | 1.92 | 1.56 |
+| 3: XNK2 at W=4 L=0.5 in every unit, scratch extraction | 35e12b4 | 1.73 | 0.82 | 1.58 |
 
 The `.ac` split of attempt 1 at ss_cold reads 2.21% at point A with every source rippling, 0.07 points under the transient. The array, whose copies and C sink are not part of this change, now carries most of what is left.
 
@@ -192,8 +214,29 @@ signoff sim SCRATCH ripple --corner CORNER
 
 It read 1.75% at tt, 0.50% at ss_cold and 1.33% at ff_hot. At ss_cold the smaller IBU term happens to cancel the rest, but at tt the rest alone is 2.15%. The capacitor works against the diode slices' transconductance of about 60 uS (2 uA in weak inversion), so below about 10 pF it barely acts at 1 MHz. 20 pF would also take at least 2400 um2 of pMOS gate, and IBU, which starts from the 2 uA of XNS, would take about 8 us to fall by 0.8 V, with the start-up row already over its limit. The attempt was not kept and the design is unchanged.
 
+## Attempt 3: output cascodes kept in saturation
+
+A lower VC keeps XNK saturated on the low output at ss_cold, so the load ripple no longer reaches OC. It costs no standing current, since XPK still sets 62 nA in the diode stack. We lowered it by widening the lower diode XNK2 of every unit, which drops VC by 108 mV at ss_cold, 121 mV at tt and 137 mV at ff_hot, and leaves 0.10 V across the OUTN cascodes at point A at ss_cold. In the `.ac` deck with every source rippling, XNK2 at W=4 L=0.5 gave 0.75% at ss_cold (1.84% before), 1.71% at tt and 1.56% at ff_hot (both unchanged), and W=8 L=0.5 gave 0.74% at ss_cold. Both sizes then went through the transient row on a copy of the extraction with the new XNK2 and a matching scratch schematic of `sm_sac`:
+
+```
+signoff sim SCRATCH ripple --corner CORNER
+```
+
+| XNK2 | tt (%) | ss_cold (%) | ff_hot (%) | Full scale tt / ss_cold / ff_hot (mV) |
+|---|---|---|---|---|
+| W=0.42 L=2, as it stands | 1.72 | 1.92 | 1.56 | 273.5 / 293.5 / 239.6 |
+| W=4 L=0.5 | 1.73 | 0.82 | 1.58 | 271.8 / 293.0 / 237.0 |
+| W=8 L=0.5, nf=2 | 1.74 | 0.79 | 1.60 | 271.2 / 292.6 / 235.6 |
+
+At ss_cold the change cuts the peak-to-peak ripple from 5.64 to 2.39 mV. At tt the ripple stays at 4.71 mV and at ff_hot it moves from 3.74 to 3.75 mV, but the lower OC lowers the full scale by 1.7 mV at tt and 2.6 mV at ff_hot, which we put down to XMH copying h at a lower drain voltage than the branch sinks (OC falls by 100 mV at tt). The row in percent therefore rises at tt and ff_hot, the change does not lower the row at all three corners, and it was not kept. The design is unchanged. It would also take the full scale at tt to 271.8 mV against the lower limit of 270 mV.
+
+### Why the row is out of reach
+
+On the design as it stands the row reads 1.92%, set by ss_cold (35e12b4). The best worst-corner figure on any scratch copy so far is attempt 3 with 1.73% (tt). At tt and ff_hot what remains is the IBU term against the input-copy term, 2.38 and 2.15% as phasors at tt, 136 degrees apart, and the load path gives only 0.17% at tt. Either term alone is four to five times the limit. IBU follows VDD against about 1.3 pF to nets that do not follow it, through diode slices of about 60 uS. Making it follow to 99% at 1 MHz needs either that capacitance under about 0.1 pF or about eight times the transconductance, and the latter means about 16 uA in the slices, about 25 uW more at tt against the 0.85 uW left in the power row. A VDD-referenced capacitor large enough to act (attempt 2) breaks start-up. The A lines follow VDD through the XPA diodes at up to about 1 uA, and a stiffer diode there changes the input copies themselves. We see no change to the array alone that meets the row within the power and start-up margins the design has, so the row stays open.
+
 ### Next steps
 
 - Lower the capacitance of IBU to nets that do not follow VDD. Setting IB beside VDD wherever the shielding already holds both rails (a scratch change to `layout/sm_array.tcl`) left 834 fF to VSS against 815 fF, cut OC from 144 to 88 fF and added 53 fF to S, so the capacitance to VSS does not come from neighbouring tracks. Where it does come from is the next thing to find in the drawing. Each change is checked with the `.ac` deck before the transient.
 - The IBU and input terms are each several percent and cancel down to about 2%. A balance found at one corner did not hold at the others, so both terms must shrink.
-- Locate the term left at ss_cold with IBU and the A lines held.
+- Keep the output cascodes saturated at ss_cold without lowering OC at tt, for example with a VC stack that tracks XNK across temperature, and keep the full scale at tt above 270 mV.
+- Locate the second part of the ss_cold term, which reaches S with IBU, the A lines and the load ends held.
