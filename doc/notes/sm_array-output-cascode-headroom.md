@@ -11,7 +11,7 @@ At ss_cold it does not. At point A (every pixel at 0 A, every weight at -8) the 
 | OUTN | 0.886 | 0.646 | 1.166 |
 | OUTP | 1.162 | 0.938 | 1.410 |
 
-The diodes run in weak inversion with a small W/L, and at -20 C each needs about 0.69 V, so OC of the eight OUTN units rises to within 18 mV of OUTN. Their cascodes work in triode with 13 uS of output conductance, against 0.44 uS on the OUTP side. The DC figures are not affected much, since XMH stays saturated and the current still passes, but any disturbance on OUTN reaches OC unattenuated. Supply ripple does so through the loads, and this is the part of the `ripple` row that appears at ss_cold only (the note "ripple: supply paths and their allotments", section "The term left at ss_cold").
+The diodes run in weak inversion with a small W/L, and at -20 C each needs about 0.69 V, so OC of the eight OUTN units rises to within 18 mV of OUTN. Their cascodes work in triode with 13 uS of output conductance, against 0.44 uS on the OUTP side. The DC figures are not affected much, since XMH stays saturated and the current still passes, but any disturbance on OUTN reaches OC unattenuated. Supply ripple does so through the loads, and this is one of the two parts of the `ripple` row that appear at ss_cold only (the note "ripple: supply paths and their allotments", section "The term left at ss_cold").
 
 ## Trial fix
 
