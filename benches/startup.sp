@@ -74,7 +74,7 @@ xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 + @m.xdut.xin1.xmd.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xin2.xmd.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xin3.xmd.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xtrim.xr0.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xtrim.xr.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xtrim.xcb.msky130_fd_pr__nfet_01v8_lvt[id]
 .save @m.xdut.xbias.xmd0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac0.xcd.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xdac1.xcd.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac2.xcd.msky130_fd_pr__nfet_01v8[id]
@@ -146,7 +146,7 @@ foreach case 1 2
   set slowest = supply
 
   * BIAS CURRENTS
-  foreach probe xbias.xc1 xbias.xc2 xbias.xc3 xbias.xc4 xbias.xc5 xbias.xc6 xbias.xc7 xbias.xc8 xbias.xc9 xbias.xc10 xdac0.xkb xdac1.xkb xdac2.xkb xdac3.xkb xin0.xmd xin1.xmd xin2.xmd xin3.xmd xtrim.xr0 xtrim.xcb
+  foreach probe xbias.xc1 xbias.xc2 xbias.xc3 xbias.xc4 xbias.xc5 xbias.xc6 xbias.xc7 xbias.xc8 xbias.xc9 xbias.xc10 xdac0.xkb xdac1.xkb xdac2.xkb xdac3.xkb xin0.xmd xin1.xmd xin2.xmd xin3.xmd xtrim.xr xtrim.xcb
     let out = tran{$case}.@m.xdut.{$probe}.msky130_fd_pr__nfet_01v8_lvt[id]
     let final = @m.xdut.{$probe}.msky130_fd_pr__nfet_01v8_lvt[id]
     let settle = vecmax((abs(out / final - 1) gt 0.02) * tran{$case}.time)
