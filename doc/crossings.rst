@@ -53,11 +53,11 @@ set both the full scale and the trim step.
 Results
 -------
 
-Run ``signoff run -j 3 benches/crossings/crossings.toml`` on the schematics of the landing
-with the clamp gate VG, the halved bias lines and the 54 nA trim unit took 701 s of wall time
-and ended in SIGNOFF PASS, with every row met at every crossing. The block benches feed their
-blocks the 0.5 uA bias lines of that landing. The comparator row is the sigma of 20 fixed
-mismatch seeds at each corner, and every other figure is nominal.
+Run ``signoff run -j 3 benches/crossings/crossings.toml`` on the schematics of commit d596011
+(the shared-C-line array, the 48 nA trim unit and the weight DAC's branch clamps) took 668 s
+for its spec stage and ended in SIGNOFF PASS, with every row met at every crossing. The
+comparator row is the sigma of 20 fixed mismatch seeds at each corner, and every other figure
+is nominal.
 
 .. list-table::
    :header-rows: 1
@@ -94,22 +94,22 @@ mismatch seeds at each corner, and every other figure is nominal.
      - 0.30
      - ``wdac``
    * - sm_sac output at a = 0, nA (at least 0)
-     - 340
-     - 314
-     - 340
-     - 320
+     - 309
+     - 307
+     - 309
+     - 312
      - ``sac``
    * - sm_sac least rise between points, nA (at least 0)
-     - 17.7
-     - 21.8
-     - 17.7
-     - 26.4
+     - 151
+     - 145
+     - 151
+     - 150
      - ``sac``
    * - sm_trim unit, nA (39 to 60)
-     - 53.35
-     - 53.86
-     - 53.35
-     - 54.12
+     - 43.52
+     - 48.43
+     - 43.52
+     - 48.66
      - ``trim_unit``
    * - sm_comp offset sigma, mV (at most 3)
      - 1.96
@@ -118,27 +118,29 @@ mismatch seeds at each corner, and every other figure is nominal.
      - 2.83
      - ``comparator``
    * - Trim range, % of full scale (at least 15)
+     - 20.0
      - 22.2
-     - 21.6
-     - 22.2
-     - 22.0
+     - 19.9
+     - 22.4
      - ``trim``
    * - Trim step, % of full scale (at most 1.5)
-     - 1.44
-     - 1.39
+     - 1.29
      - 1.43
-     - 1.42
+     - 1.29
+     - 1.45
      - ``trim``
    * - Full scale, mV (reported)
-     - 322
-     - 276
-     - 242
-     - 363
+     - 292
+     - 241
+     - 220
+     - 320
      - ``trim``
 
 No block stopped working at a crossing. The comparator at fast_passive_high has the least
-margin (2.83 mV against 3 mV), close to its 2.72 mV at ff_hot, which shares its supply and
-temperature. The trim step comes next, 1.44% against 1.5% at slow_cold, because the wider
-trim range that the offset before trim needs raised the step with it. The full scale moves
-with the load resistors, from 242 mV to 363 mV, and the trim range and step, taken against
-each corner's own full scale, stay inside their rows.
+margin (2.83 mV against 3 mV), close to its figure at ff_hot, which shares its supply and
+temperature. The trim step comes next, 1.45% against 1.5% at fast_passive_high, where the
+high load resistors raise the step with the full scale. The full scale moves with the load
+resistors, from 220 mV to 320 mV, and the trim range and step, taken against each corner's
+own full scale, stay inside their rows. The trim unit reads 43.5 to 48.7 nA against the 44 nA
+named in the row's description, because the unit has since been set to 48 nA at tt for the
+lower full scale of the shared-C-line array (note on the trim range for the offset).
