@@ -105,7 +105,7 @@ is nominal.
      - 151
      - 150
      - ``sac``
-   * - sm_trim unit, nA (39 to 60)
+   * - sm_trim unit, nA (39 to 52)
      - 43.52
      - 48.43
      - 43.52
@@ -141,6 +141,6 @@ margin (2.83 mV against 3 mV), close to its figure at ff_hot, which shares its s
 temperature. The trim step comes next, 1.45% against 1.5% at fast_passive_high, where the
 high load resistors raise the step with the full scale. The full scale moves with the load
 resistors, from 220 mV to 320 mV, and the trim range and step, taken against each corner's
-own full scale, stay inside their rows. The trim unit reads 43.5 to 48.7 nA against the 44 nA
-named in the row's description, because the unit has since been set to 48 nA at tt for the
-lower full scale of the shared-C-line array (note on the trim range for the offset).
+own full scale, stay inside their rows. The trim unit's upper bound was
+tightened from 60 to 52 nA for the lower full scale of the shared-C-line array after this
+run, and its figures lie under both.
