@@ -232,7 +232,9 @@ is not in the design, the cell says so, and the row stays in the pending list.
      - serious
      - No node that sets ``V(IN)`` takes an uncascoded current from VDD.
      - ``ripple`` at every corner; the ``.ac`` split in the ripple note
-     - split: yes; fix: tried once, not kept (it failed the residual offset on 20 seeds)
+     - split: yes, down to device groups and held lines in the array; fix: three attempts,
+       none kept (the first failed the residual offset on 20 seeds, the other two did not
+       lower the row at every corner), and the row stays open
    * - S2
      - The remaining 1.86% comes from ``X-`` and the DAC pedestals, each a pMOS current from
        VDD less copies of another kind.
@@ -314,7 +316,10 @@ is not in the design, the cell says so, and the row stays in the pending list.
      - A ripple allotment per path at ss_cold; a standing floor of ``h`` in both DAC cores;
        output cascodes in saturation at ss_cold.
      - the ``.ac`` split per block and path; ``ripple`` at every corner
-     - split: yes; DAC floor: tried once with S1, not kept
+     - split: yes; DAC floor: tried with S1 and not kept, then left out because branch
+       clamps on the DAC's branch nodes removed the slow weight edge without standing
+       current; the array's OUTN output cascodes leave saturation at ss_cold at full
+       scale (ripple note), not yet mended
    * - V2
      - The overshoot, not the ``NC`` tail, holds the pixel step at ss_cold, and halving
        ``h(0)`` would make it larger.
