@@ -33,3 +33,5 @@ The reference of `sm_trim` now takes 12 of the IB diode's 12.5 units instead of 
 ## Merged devices
 
 The twelve unit copies of the IB diode, the twelve reference copies and the ten reference sinks are now single multi-finger devices (XPD, XPR and XR with `nf`), and the four cascode-bias copies are XPC. The kit scales each device's mismatch as 1/sqrt(l*w*mult), so a device of twelve fingers draws the same spread as twelve unit devices in parallel, but the seeds fall on other draws. With `signoff sim signoff/skymargin.toml offset --corner tt --samples 20 -j 2` the worst residual is 1.67% (sample 11) against 1.71% in the CI run at c93af24, and the worst offset before trim is again 22.2% (sample 9). `signoff sim signoff/skymargin.toml trim --corner tt` reads a range of 20.86% and a largest step of 1.35%.
+
+The `startup` bench saves the current of the trim's first reference sink by its instance name, and after the merge `signoff sim signoff/skymargin.toml startup --corner ss_cold` stopped with ngspice rejecting `@m.xdut.xtrim.xr0...[id]`. The bench now probes XR, whose current is ten units' worth. The row judges each probe against its own final value, so the scale does not matter, and the run on d596011 read 9.97 us at ss_cold.
