@@ -80,3 +80,7 @@ With `trim` on KLU, the trim fault's rounds shorten by about a quarter, and the 
 The remaining time is in the spec stage, which is limited by CPU time. Its largest parts are the 20 samples of `offset` at three corners (about 65 CPU minutes), the `mac` grid that both `mac` and `model` simulate at each corner (about 36 CPU minutes), `stability` and `weights`. `offset`, `mac` and `weights` already solve with KLU, and no other change to these decks was tried. `stability` takes 340 s at ss_cold, far more than the others of its kind, and is worth a look first.
 
 signoff starts the runs of the spec stage in the order of the rows that first name their benches, and the `model`, `stability` and `weights` runs are named by rows near the end. They therefore start last and keep the stage running on a few cores at its end. This follows from signoff's code and was not measured.
+
+## Whole CI run
+
+`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone at 539f931, with nothing else running on the machine, took 39 min 48 s (21:47:25 to 22:27:13 UTC). The skymargin spec stage took 1272 s and its faults stage 937 s, against 2328 s and 1417 s at c93af24. The design changed between the two runs as well as the decks, so the gain is not all from KLU in `power` and `trim`. CI stays above the 30-minute aim.
