@@ -640,8 +640,8 @@ Layout
    ``sm_array``, the 16 S-AC units in common centroid (ABBA in both axes) with a row of
    dummies on every edge, and the two interdigitated loads between dummy strips. The array
    is clean in DRC and LVS in ``signoff run signoff/sm_array.toml`` and covers
-   284,560 um\ :sup:`2` (``sm_array.area_um2``). ``layout/sm_array_png.py`` renders it from
-   build/layout/sm_array.gds.
+   325,590 um\ :sup:`2` (``sm_array.area_um2`` in run C). ``$PYTHON_EXE layout/sm_array_png.py``,
+   run from the project's root, renders it from build/layout/sm_array.gds.
 
 Pending
 -------

@@ -1,7 +1,3 @@
-# Draws sm_array from spice/sm_array.spice and spice/sm_sac.spice into build/layout/sm_array.gds.
-# Run it as
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sm_array.tcl
-
 # Magic ends with status 0 after an error in a script, so the drawing runs under catch.
 if {![info exists drawing]} {
     set drawing 1

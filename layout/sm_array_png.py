@@ -1,4 +1,3 @@
-# Renders build/layout/sm_array.gds into doc/sm_array_layout.png; run with $PYTHON_EXE from the project's root.
 import os
 import sys
 
