@@ -278,34 +278,33 @@ Host conditions
 
 These runs record how the macro behaves when the host leaves its operating conditions. They
 are made by ``make records`` (``signoff sim benches/records/records.toml ... --corner tt``)
-outside CI, on the design named in the Results section's run table as run H, which is older than
-run C.
+outside CI, on the design named in the Results section's run table as run H.
 
 **Reference current.** The input stage's mid-scale of 1 uA is a copy of ``I_REF``, so an error
 of ``I_REF`` moves every ``x`` alike, and calibration at code-0 weights cannot see it. With
-every weight at -8, the output moves by 1.06% of full scale for each percent of
-``I_REF`` error after calibration (midpoint of the +4 and -4 points +68.3 mV at +20%
-and -62.5 mV at -20%), and full scale itself changes by +1.7% and -7.9%. The
+every weight at -8, the output moves by 0.96% of full scale for each percent of
+``I_REF`` error after calibration (midpoint of the +4 and -4 points +52.8 mV at +20%
+and -52.8 mV at -20%), and full scale itself changes by +1.4% and -1.9%. The
 host must therefore hold ``I_REF`` within ±0.5% of its value at calibration, which keeps the
 shift to about 0.5% of full scale, the share of the MAC error that the architecture plan
 gives to residual offset. Calibration was made at 1 uA, and the windows were 1.5 us long
-(the largest change over their last 300 ns was 3.1 mV).
+(the largest change over their last 300 ns was 1.3 mV).
 
 **Reference absent at reset release.** If ``I_REF`` is missing when ``RST_N`` is released,
 both outputs sit at VDD (1.800 V each just before ``I_REF`` arrives, at a VDD of 1.8 V), the
 comparator reads the same on every trial, and the search ends at code 0. ``DONE`` still
 rises, 1.35 us (14 cycles) after the release. ``DONE`` therefore marks the end of the search, not a
-valid code. Once ``I_REF`` arrives, the output keeps 66.3 mV (measured 16 us after it arrives,
-21.4% of full scale) of offset until the next reset.
+valid code. Once ``I_REF`` arrives, the output keeps 57.1 mV (measured 16 us after it arrives,
+20.9% of full scale) of offset until the next reset.
 
 **One pixel over range.** With one pixel at 3 uA (``x`` = 2) and its weight at -8, the
-output moves 1.65 times as far from its level at 1 uA as at 2 uA. The input stage compresses
+output moves 1.75 times as far from its level at 1 uA as at 2 uA. The input stage compresses
 past full scale but does not fold back. Cross-talk into the other three channels, read as
 the change of ``V_OD`` when that pixel goes from 1 to 3 uA with its own weight at 0 and the
-other channels at 2 uA and weight -8, is 0.071% of full scale. When the pixel returns from
-3 uA to 1 uA, the output is within 2% of that step after 742 ns, against 309 ns for a return
+other channels at 2 uA and weight -8, is 0.002% of full scale. When the pixel returns from
+3 uA to 1 uA, the output is within 2% of that step after 787 ns, against 355 ns for a return
 from 2 uA (2% of each step, the ``settling`` row's rule). Full scale in this run was read
-as four times one channel's step, 307 mV.
+as four times one channel's step, 272 mV.
 
 Results
 -------
@@ -335,8 +334,9 @@ into the spec/ folder of its ``--out`` folder.
        signoff/pending open
      - build/signoff/skymargin
    * - H
-     - ``make records`` at tt on the design of 3f043cf, before the shared C line (Host
-       conditions)
+     - ``make records`` at tt on the design of run C (Host conditions), with ``over_range``
+       run again by ``signoff sim benches/records/records.toml over_range --corner tt`` after
+       its last window was lengthened to 3 us
      - build/records
 
 

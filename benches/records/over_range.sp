@@ -8,6 +8,8 @@ skymargin one pixel at 3 uA: cross-talk, gain past full scale and recovery
 *   3 uA at 1.5 us, so any change of V_OD is cross-talk into the other channels.
 *   3 to 10.5 us: every weight at -8 and pixels 1 to 3 at 1 uA (x = 0). Pixel 0 steps to 2 uA
 *   and back, then to 3 uA and back, at 4.5, 6, 7.5 and 9 us.
+* The last window runs to 12 us. The return from 3 uA enters its band about 0.8 us after the
+* edge, and the measurement needs the band held for as long again.
 * The edge times are repeated in the post command.
 .csparam half = {vdd/2}
 
@@ -48,7 +50,7 @@ xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 .control
 set num_threads=1
-tran 0.2n 10.5u 0 1n
+tran 0.2n 12u 0 1n
 let vod = v(OUTP) - v(OUTN)
 set wr_vecnames
 set wr_singlescale
