@@ -32,3 +32,20 @@ The branch clamps take the weight DAC's slow recovery out of the weight write (7
 | 5 | 0, 0.25, 0, 0.25 | -6, -8, -6, -8 | 5.10 |
 
 Each of the five largest has channels 1 and 3 at a pixel of 1 or 1.25 uA, near the input stage's mid-scale, with channels 0 and 2 at weight 0 or 2. The first step of the grid, which leaves weight -8, now comes sixth. The slow element is therefore in the input stage or the S-AC units near a pixel of 1 uA, not in the weight DAC. We have not bisected it further.
+
+## Split of the drift at ss_cold on 539f931
+
+Three scratch copies of the `mac` deck were run at ss_cold on the design of 539f931 with `signoff sim CONFIG mac --corner ss_cold -j 1`, where CONFIG is a copy of `signoff/skymargin.toml` that points the bench at the copy. They were not committed. Within a row of the grid a step moves the weights of channels 0 and 2 by two codes and the pixels of channels 1 and 3 by 0.25 uA, and at a row's end the other two inputs move instead.
+
+| Copy | `drift_mv` | Largest drift and its step |
+|---|---|---|
+| the bench as it is (CI run at 539f931) | 8.35 | both kinds of step at once (point 8) |
+| weights of channels 0 and 2 held at code 0, so the pixel steps act alone within a row | 7.57 | weight -8 to -6 of channels 1 and 3 at a row's end, pixel at 2 uA |
+| pixels of channels 1 and 3 held at 1 uA (x = 0), so the weight steps act alone within a row | 7.22 | weight -8 to -6 of channels 0 and 2, pixel at 0 A |
+| windows of 1200 ns instead of 600 ns | 0.26 | |
+
+- A weight step that leaves code -8 still gives the largest single tail, about 7 mV of a 37 mV step in the last 300 ns, so the weight DAC's floor is still part of the drift after the branch clamps. A 0.25 uA pixel step at weight -8 gives about 4.8 mV, since the units then run at a small `a` (`W+` is zero at code -8). The worst points of the whole grid carry both tails at once.
+- The tail is over by about 900 ns. With 1200 ns windows the drift over the last 300 ns is 0.09% of full scale and the worst point 2.56%, against 2.84% and 2.85% with 600 ns windows. The weight-write time of the datasheet (780 ns at ss_cold) is also longer than the grid's 600 ns window.
+- The copy of the array from the third ripple attempt (XNK2 widened, output cascodes in saturation at ss_cold) read 2.83% with 600 ns windows, so the cascodes' headroom is not the cause.
+
+The row and its window stay as they are. The next attempt is a faster unit at small `a` together with the DAC's standing floor of `h` (review item V1), which the power row must pay for.
