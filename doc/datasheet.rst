@@ -667,7 +667,7 @@ does.
        on the revised design are recorded in the design note "sm_array: settling on the
        extracted array".
    * - ``mac_drift``
-     - Points still move in the last 300 ns of their 600 ns windows at ss_cold, at points
-       with a pixel of 1 to 1.25 uA on channels 1 and 3. The weight DAC's slow edge is no
-       longer the cause. One attempt is recorded in the design note "mac: points still
-       moving at the end of their 600 ns windows".
+     - Points still move in the last 300 ns of their 600 ns windows at ss_cold, by about
+       7 mV after a weight step that leaves code -8 and 5 mV after a pixel step at weight
+       -8. The tail is over by about 900 ns. One attempt is recorded in the design note
+       "mac: points still moving at the end of their 600 ns windows".
