@@ -233,8 +233,9 @@ The ADC must wait before it samples ``V_OD``, and the wait depends on what chang
   (``settling.time_ns``). The locked 200 ns row is judged on this pixel step alone.
 - after a weight write, the weight-write time of the ``weight_step`` row
   (``settling.weight_step_ns``), which is about twice as long. Every weight stepped from
-  -8 to +7 with every pixel at 2 uA and back takes 715 ns at tt and 780 ns at ss_cold to
-  come within 2% of the step, because the DAC cores run on units of about 10 nA.
+  -8 to +7 with every pixel at 2 uA and back takes 715 ns at tt and 780 ns at ss_cold in
+  run C (Results) to come within 2% of the step, because the DAC cores run on units of about
+  10 nA.
 
 Calibration
 -----------
@@ -270,7 +271,7 @@ conditions).
 
 The host holds ``RST_N`` low, counted from the later of VDD at 90% and ``I_REF`` valid, for at
 least 1.25 times the worst start-up time of the ``startup`` row (``startup.time_us``) in the
-results table. In the whole sign-off run of this design the worst start-up time is 9.97 us (ss_cold, I_REF
+results table. In run C (Results) the worst start-up time is 9.97 us (ss_cold, I_REF
 last), so the host holds ``RST_N`` low for at least 12.5 us.
 
 Host conditions
