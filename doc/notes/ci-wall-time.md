@@ -84,3 +84,5 @@ signoff starts the runs of the spec stage in the order of the rows that first na
 ## Whole CI run
 
 `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone at 539f931, with nothing else running on the machine, took 39 min 48 s (21:47:25 to 22:27:13 UTC). The skymargin spec stage took 1272 s and its faults stage 937 s, against 2328 s and 1417 s at c93af24. The design changed between the two runs as well as the decks, so the gain is not all from KLU in `power` and `trim`. CI stays above the 30-minute aim.
+
+The same command on a clean clone at 522675f, whose design and decks are those of 539f931, took 33 min 16 s (23:22:55 to 23:56:11 UTC), with a spec stage of 1075 s and a faults stage of 780 s. Every value in its spec/values.csv equals the run at 539f931, so the spread of about 6 minutes between the two runs comes from the machine and not from the project.
