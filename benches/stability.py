@@ -21,9 +21,8 @@ BREAKS = {
 }
 
 # PROBED LOOPS
-# Channel 0 stands for all four, which see the same pixel current and code here. Every
-# operating point costs 2 s to 4 s of gmin stepping on the whole macro, so each loop runs
-# only at the points that reach it: the input stage sees the pixel current alone, the
+# Channel 0 stands for all four, which see the same pixel current and code here. Each loop
+# runs only at the points that reach it: the input stage sees the pixel current alone, the
 # weight DAC its code alone and the reference neither. A unit's loop depends on its own
 # input a alone, so a point whose nominal a another unit has already met is not rerun.
 EVERY_POINT = [(pixel, code) for pixel in PIXELS for code in CODES]
@@ -125,11 +124,29 @@ def code_bits(code):
     return [(unsigned >> bit) & 1 for bit in range(4)]
 
 
-def point_lines(vdd):
+def bias_lines(pixel, code, vdd):
+    lines = [f"alter ipix{k} dc = {pixel:g}" for k in range(4)]
+    return lines + [f"alter vbit{b} dc = {vdd * bit:g}" for b, bit in enumerate(code_bits(code))]
+
+
+def probed_points():
+    return [point for point in EVERY_POINT if any(point in points for *_, points in LOOPS)]
+
+
+def operating_point_lines(vdd):
     lines = []
-    for pixel, code in EVERY_POINT:
-        lines += [f"alter ipix{k} dc = {pixel:g}" for k in range(4)]
-        lines += [f"alter vbit{b} dc = {vdd * bit:g}" for b, bit in enumerate(code_bits(code))]
+    for pixel, code in probed_points():
+        lines += bias_lines(pixel, code, vdd) + ["op", f"wrnodev {point_stem(pixel, code)}_op.txt"]
+    return lines
+
+
+def point_lines(vdd, nodesets):
+    lines = []
+    for pixel, code in probed_points():
+        lines += [f"alterparam nodeset{k} = {value}" for k, value in enumerate(nodesets[(pixel, code)].values())]
+        # reset rebuilds the circuit with the new nodesets, and drops the solver option and
+        # every alter with the old one, so all three are set again here.
+        lines += ["reset", "option klu"] + bias_lines(pixel, code, vdd)
         for loop, path, cut, node, points in LOOPS:
             if (pixel, code) not in points:
                 continue
@@ -151,14 +168,49 @@ def point_lines(vdd):
     return lines
 
 
+# NODESETS
+# ngspice solves the operating point again for every AC run, and from its junction guesses
+# the whole macro needs about 1300 iterations of gmin stepping. A first run therefore solves
+# each point once and writes it out, and the AC runs of that point start from it as
+# nodesets, from which Newton iteration converges in about 30 iterations to the same point.
+# Each nodeset makes the early iterations slower, so only the nets that Newton iteration
+# needs are held: the top-level nets, those of the input stages and the DAC branch nodes
+# NP and NN. Without the branch nodes, every point with a nonzero code fell back to gmin
+# stepping.
+HELD = re.compile(r"(xdut\.)?[^.]+|xdut\.xin\d+\..+|xdut\.xdac\d+\.n[np]\d+")
+
+
+def read_nodesets(folder):
+    nodesets = {}
+    for pixel, code in probed_points():
+        name = f"{point_stem(pixel, code)}_op.txt"
+        try:
+            text = (folder / name).read_text()
+        except OSError:
+            raise BenchError(f"{name} was not written") from None
+        found = re.findall(r"^\.ic v\((\S+)\) = (\S+)$", text, re.MULTILINE)
+        nodesets[(pixel, code)] = {node: value for node, value in found if HELD.fullmatch(node)}
+    if len({tuple(values) for values in nodesets.values()}) != 1 or not all(nodesets.values()):
+        raise BenchError("the operating points do not hold the same nodes")
+    return nodesets
+
+
+# The values are parameters so that alterparam and reset can move them to the next point
+# without loading the deck again.
+def nodeset_lines(nodesets):
+    first = next(iter(nodesets.values()))
+    return ([f".param nodeset{k} = {value}" for k, value in enumerate(first.values())]
+            + [f".nodeset v({node}) = {{nodeset{k}}}" for k, node in enumerate(first)])
+
+
 # The deck's points depend on which loops reach them, which .param cannot carry, so the
 # include paths, the saved vectors and the control lines of each point are filled in here.
-def deck(root, header, cells, vdd, with_array):
+def deck(root, header, cells, vdd, with_array, nodesets, points):
     text = (root / "benches" / "stability_tian.sp").read_text()
     array = "* sm_array from the configured netlist" if with_array else f".include {root}/spice/sm_array.spice"
     save = ".save " + " ".join(f"v({node}) i(v.{path}.v{probe_name(cut)})" for _, path, cut, node, _ in LOOPS)
     filled = {"$HEADER": str(header), "$CELLS": str(cells), "$ARRAY": array, "$ROOT": str(root),
-              "$SAVE": save, "$POINTS": "\n".join(point_lines(vdd))}
+              "$NODESETS": "\n".join(nodesets), "$SAVE": save, "$POINTS": "\n".join(points)}
     for marker, value in filled.items():
         if marker not in text:
             raise BenchError(f"stability_tian.sp: no {marker} to fill")
@@ -166,8 +218,12 @@ def deck(root, header, cells, vdd, with_array):
     return text
 
 
+def point_stem(pixel, code):
+    return f"{pixel * 1e9:.0f}na_{code:+d}".replace("+", "p").replace("-", "m")
+
+
 def data_stem(loop, pixel, code):
-    return f"{loop}_{pixel * 1e9:.0f}na_{code:+d}".replace("+", "p").replace("-", "m")
+    return f"{loop}_{point_stem(pixel, code)}"
 
 
 # LOOP GAIN
@@ -228,6 +284,16 @@ def margin(gains):
     return least
 
 
+def simulate(folder, name):
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    errors = [line for line in (run.stdout + run.stderr).splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if run.returncode != 0 or errors:
+        reason = errors[0].strip() if errors else f"exit status {run.returncode}"
+        raise BenchError(f"ngspice failed ({reason}), see {name}.log")
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -243,16 +309,16 @@ def main():
         add_unit_loops(text)
         cells = folder / "cells_tian.spice"
         cells.write_text(insert_probes(text))
+        with_array = defines(text, "sm_array")
+
+        (folder / "operating_points.sp").write_text(
+            deck(Path.cwd(), header, cells, vdd, with_array, [], operating_point_lines(vdd)))
+        simulate(folder, "operating_points")
+        nodesets = read_nodesets(folder)
         (folder / "stability.sp").write_text(
-            deck(Path.cwd(), header, cells, vdd, defines(text, "sm_array")))
-        run = subprocess.run(["ngspice", "-b", "stability.sp"], cwd=folder,
-                             capture_output=True, text=True)
-        (folder / "stability.log").write_text(run.stdout + run.stderr)
-        errors = [line for line in (run.stdout + run.stderr).splitlines()
-                  if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-        if run.returncode != 0 or errors:
-            reason = errors[0].strip() if errors else f"exit status {run.returncode}"
-            raise BenchError(f"ngspice failed ({reason}), see stability.log")
+            deck(Path.cwd(), header, cells, vdd, with_array, nodeset_lines(nodesets),
+                 point_lines(vdd, nodesets)))
+        simulate(folder, "stability")
 
         figures = {}
         for loop, _, _, _, points in LOOPS:

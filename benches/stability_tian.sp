@@ -33,6 +33,7 @@ xdut VDD 0 IREF IN0 IN1 IN2 IN3 B0 B1 B2 B3 B0 B1 B2 B3 B0 B1 B2 B3 B0 B1 B2 B3 
 xcp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
+$NODESETS
 $SAVE
 .control
 set num_threads=1
