@@ -174,10 +174,11 @@ def point_lines(vdd, nodesets):
 # each point once and writes it out, and the AC runs of that point start from it as
 # nodesets, from which Newton iteration converges in about 30 iterations to the same point.
 # Each nodeset makes the early iterations slower, so only the nets that Newton iteration
-# needs are held: the top-level nets, those of the input stages and the DAC branch nodes
-# NP and NN. Without the branch nodes, every point with a nonzero code fell back to gmin
-# stepping.
-HELD = re.compile(r"(xdut\.)?[^.]+|xdut\.xin\d+\..+|xdut\.xdac\d+\.n[np]\d+")
+# was found to need are held: the top-level nets, every net of the input stages, the
+# reference, the trim DAC and the comparator, and the branch nodes NP and NN of the weight
+# DACs. With fewer, an AC run can fail from its nodesets and fall back to gmin stepping,
+# which then takes longer than without nodesets.
+HELD = re.compile(r"(xdut\.)?[^.]+|xdut\.x(in\d+|bias|trim|comp)\..+|xdut\.xdac\d+\.n[np]\d+")
 
 
 def read_nodesets(folder):
@@ -292,6 +293,7 @@ def simulate(folder, name):
     if run.returncode != 0 or errors:
         reason = errors[0].strip() if errors else f"exit status {run.returncode}"
         raise BenchError(f"ngspice failed ({reason}), see {name}.log")
+    return run.stdout + run.stderr
 
 
 def main():
@@ -318,7 +320,9 @@ def main():
         (folder / "stability.sp").write_text(
             deck(Path.cwd(), header, cells, vdd, with_array, nodeset_lines(nodesets),
                  point_lines(vdd, nodesets)))
-        simulate(folder, "stability")
+        log = simulate(folder, "stability")
+        runs = sum(2 * len(points) for *_, points in LOOPS)
+        print(f"# {log.count('Starting dynamic gmin stepping')} of {runs} AC runs fell back to gmin stepping")
 
         figures = {}
         for loop, _, _, _, points in LOOPS:
