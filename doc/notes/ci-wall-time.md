@@ -1,40 +1,67 @@
 # CI wall time
 
-CI runs `make check`, which ends in `signoff run` on each configuration. For skymargin, signoff judges the spec rows first and plants the faults last. Within each stage it runs the bench simulations side by side on every core. The faults stage gives each `[[fault]]` its own signoff run with an equal share of the cores, so with three faults on 8 cores each fault gets 2 cores, and each fault reruns its row at the three corners on those 2 cores.
+CI runs `make check`, which ends in `signoff run` on each configuration. For skymargin, signoff judges the spec rows first and plants the faults last. Within each stage it runs the bench simulations side by side on every core. The faults stage gives each `[[fault]]` its own signoff run with an equal share of the cores, so with three faults on 8 cores each fault gets 2 cores, and each fault reruns its row at the three corners on those 2 cores. The target is 30 minutes.
 
-The CI run at c93af24 took 66 min 53 s of wall time and 363 CPU minutes on 8 cores, with a spec stage of 2328 s and a faults stage of 1417 s. The target is 30 minutes.
+## Whole CI runs
 
-## Bench run times
+| Commit | Command | Wall | Spec stage (s) | Faults stage (s) |
+|---|---|---|---|---|
+| c93af24 | CI | 66 min 53 s | 2328 | 1417 |
+| 539f931 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone, machine otherwise idle | 39 min 48 s | 1272 | 937 |
+| 522675f | the same | 33 min 16 s | 1075 | 780 |
 
-Each bench was run once at ss_cold with `signoff sim signoff/skymargin.toml BENCH --corner ss_cold -j 1` on the design of 9907162 (the `offset` run without `-j 1`). Other simulations shared the machine, so the times are those of a loaded machine.
+The run at c93af24 used 363 CPU minutes on 8 cores. The design changed between c93af24 and 539f931 as well as the decks, so the gain is not all from KLU in `power` and `trim`. The design and decks of 522675f are those of 539f931, and every value in its spec/values.csv equals the run at 539f931, so the spread of about 6 minutes between these two runs comes from the machine and not from the project.
 
-| Bench | Wall (s) | CPU (s) | Notes |
-|---|---|---|---|
-| model | 368.5 | 467.4 | simulates the `mac` grid again, beside its block runs |
-| mac | 358.3 | 357.9 | |
-| stability | 342.7 | 339.4 | |
-| weights | 276.4 | 275.0 | |
-| offset | 216.2 | 1303.0 | 20 samples side by side, about 65 s each |
-| trim | 201.9 | 201.1 | before KLU, 148.1 s with it |
-| settling | 135.2 | 132.8 | 9.1 us, two pixel and two weight edges |
-| comparator | 115.0 | 113.0 | 20 samples one after another |
-| power | 70.2 | 69.3 | before KLU, 53.4 s with it |
-| system | 69.1 | 68.4 | |
-| flow | 63.8 | 66.5 | no corners, one run |
-| startup | 52.8 | 51.5 | |
-| ripple | 50.5 | 50.1 | |
-| trim_unit | 5.1 | 5.3 | |
-| logic | 3.0 | 3.3 | no corners, one run |
-| wdac | 2.5 | 2.7 | |
-| blk_bias | 1.6 | 1.8 | |
-| sac | 1.4 | 1.7 | |
-| blk_input | 0.9 | 1.1 | |
+## Spec stage at 522675f
 
-These runs add up to about 57 CPU minutes at ss_cold alone, and the spec stage repeats them at three corners. The spec stage is therefore set by its total CPU time and not by one long bench. The longest single runs are `model`, `mac` and `stability` at about 6 minutes each, and `settling` is the seventh longest.
+The times below come from the modification times of the run folders that the CI run at 522675f left under build/signoff/skymargin/spec. The stage is counted from the start of its first run.
+
+| Bench | Runs | First start (s) | Wall per run (s) | Last end (s) |
+|---|---|---|---|---|
+| system | 3 | 0 | 68 to 77 | 77 |
+| mac | 3 | 0 | 382 to 405 | 405 |
+| offset | 20 at tt | 0 | 57 to 80 | 353 |
+| comparator | 20 at tt | 280 | 6 to 9 | 347 |
+| trim | 3 | 340 | 149 to 158 | 504 |
+| ripple | 3 | 347 | 39 to 51 | 427 |
+| settling | 3 | 386 | 117 to 126 | 523 |
+| power | 1 | 405 | 51 | 456 |
+| stability | 3 | 427 | 377 to 433 | 884 |
+| startup | 3 | 496 | 37 to 58 | 560 |
+| model | 3 | 512 | 434 to 455 | 992 |
+| logic | 1 | 542 | 2 | 544 |
+| flow | 1 | 544 | 109 | 654 |
+| weights | 3 | 560 | 230 to 266 | 1056 |
+
+The runs add up to 7460 s, or 933 s on 8 cores, and the stage ended at 1056 s. From 884 s on, fewer than eight runs were left, and the last 96 s ran on one or two cores, because `model`, `stability` and `weights` started late. The `model` runs also keep a second ngspice run busy beside the one that signoff counts.
+
+## Order of the runs
+
+signoff's help does not say in what order a stage starts its runs. Its source does: the rows of an included limits file come before the configuration's own rows, each row adds the runs of its bench at each of its corners unless an earlier row already named them, and a pool of as many workers as `-j` cores takes them in that order. The start times of the CI run at 522675f follow exactly this order, from `function_tt` at the top of the limits file to `weight_levels` in signoff/skymargin.toml.
+
+Every bench except `weights` is first named by a row of the locked limits file. `weights` is first named by `weight_levels` in signoff/skymargin.toml, and all of that file's rows come after the locked ones, so its runs start last wherever its tables stand. The order of the `[[bench]]` and `[[spec]]` tables in signoff/skymargin.toml therefore moves no run, and the tables were left as they were. Starting the longest runs first would need the locked rows in another order, or signoff ordering runs by their length.
+
+## Stability bench
+
+The `stability` bench spent almost all its time solving the operating point of the whole macro by gmin stepping before each of its 92 AC runs. It now solves each of its 13 points once and starts the AC runs from nodesets (see the note "stability: operating points from nodesets"). Both versions were run with `signoff sim signoff/skymargin.toml stability --corner C -j 1`, the old one from a worktree of 84b409b and the new one at aa3cc3d, each beside another of these runs and other simulations on the machine:
+
+| Corner | Wall before (s) | CPU before (s) | Wall after (s) | CPU after (s) |
+|---|---|---|---|---|
+| tt | 389.7 | 390.5 | 187.4 | 188.0 |
+| ss_cold | 407.3 | 407.9 | 178.5 | 179.1 |
+| ff_hot | 280.5 | 281.1 | 195.4 | 195.8 |
+
+Together the three runs take 565 s of CPU against 1080 s. Every figure and every per-loop line that the bench prints is the same before and after at each corner.
+
+## Expected effect
+
+We replayed the per-run times of the CI run at 522675f through signoff's order on 8 workers, which gives the observed end of the stage at 1055 s. With each `stability` run scaled by the ratio of CPU times above for its corner, the stage ends at 991 s, 64 s earlier, and its end is then set by the `model` runs, which start at 512 s and take about 450 s. CI should then take a little over 32 minutes. This estimate comes from the replay and not from a CI run. The faults stage does not run `stability` and does not change.
+
+With the same run times taken longest first, the replay ends at 862 s, close to the 860 s of total run time on 8 cores. Most of what remains above 30 minutes is therefore the order of the runs, which the project's configuration cannot change.
 
 ## Faults stage
 
-The sm_sac fault was aimed at `model_agreement`, so it reran the `model` bench at three corners on its 2 cores. Each `model` run keeps two ngspice runs busy, so these three runs need at least two rounds of about 6 minutes after `make layout`. The trim fault reruns `trim` (about 200 s) at three corners on 2 cores and the controller fault reruns the logic bench once, so the sm_sac fault set the length of the stage.
+The sm_sac fault was aimed at `model_agreement`, so it reran the `model` bench at three corners on its 2 cores. Each `model` run keeps two ngspice runs busy, so these three runs need at least two rounds of about 6 minutes after `make layout`. The trim fault reruns `trim` (about 150 s) at three corners on 2 cores and the controller fault reruns the logic bench once, so the sm_sac fault set the length of the stage.
 
 The fault bends h(a) in every unit. The mean error of the whole macro stays under the 6% bound of the `function` row, but its worst MAC point moves well past 6% at every corner:
 
@@ -64,7 +91,7 @@ The weight write alone gives the same figures to the printed digits, but it take
 
 ## Decks solved with KLU
 
-`power` and `trim` had no `option klu`. With it, each was run again at ss_cold (`signoff sim signoff/skymargin.toml BENCH --corner ss_cold -j 1`) and every figure that ngspice and the post command print, and every row value, matched the run without it to the printed digits.
+`power` and `trim` had no `option klu`. With it, each was run again at ss_cold (`signoff sim signoff/skymargin.toml BENCH --corner ss_cold -j 1`, on the design of 9907162) and every figure that ngspice and the post command print, and every row value, matched the run without it to the printed digits.
 
 | Bench | Wall without KLU (s) | with KLU (s) | Figures at ss_cold, both runs |
 |---|---|---|---|
@@ -73,16 +100,8 @@ The weight write alone gives the same figures to the printed digits, but it take
 
 Three more decks were tried and not changed. `startup` moved from 10.479 to 10.509 us with KLU, and `comparator` (20 samples) took 123.4 s against 115.0 s without it. KLU in `model_blocks.sp` gave the same parameter file at ss_cold, but the `model` run took 425.4 s against 368.5 s on the loaded machine, and its length is set by the `mac` grid that runs beside the block runs.
 
-## Expected effect and what is left
+## What is left
 
-With `trim` on KLU, the trim fault's rounds shorten by about a quarter, and the faults stage stays set by the sm_sac fault's rounds of the `model` bench. This estimate comes from the runs above and not from a whole CI run.
-
-The remaining time is in the spec stage, which is limited by CPU time. Its largest parts are the 20 samples of `offset` at three corners (about 65 CPU minutes), the `mac` grid that both `mac` and `model` simulate at each corner (about 36 CPU minutes), `stability` and `weights`. `offset`, `mac` and `weights` already solve with KLU, and no other change to these decks was tried. `stability` takes 340 s at ss_cold, far more than the others of its kind, and is worth a look first.
-
-signoff starts the runs of the spec stage in the order of the rows that first name their benches, and the `model`, `stability` and `weights` runs are named by rows near the end. They therefore start last and keep the stage running on a few cores at its end. This follows from signoff's code and was not measured.
-
-## Whole CI run
-
-`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone at 539f931, with nothing else running on the machine, took 39 min 48 s (21:47:25 to 22:27:13 UTC). The skymargin spec stage took 1272 s and its faults stage 937 s, against 2328 s and 1417 s at c93af24. The design changed between the two runs as well as the decks, so the gain is not all from KLU in `power` and `trim`. CI stays above the 30-minute aim.
-
-The same command on a clean clone at 522675f, whose design and decks are those of 539f931, took 33 min 16 s (23:22:55 to 23:56:11 UTC), with a spec stage of 1075 s and a faults stage of 780 s. Every value in its spec/values.csv equals the run at 539f931, so the spread of about 6 minutes between the two runs comes from the machine and not from the project.
+- The `model` runs start at about 512 s and take about 450 s, so they set the end of the stage once `stability` is shorter. Each simulates the `mac` grid again beside its block runs.
+- The 20 samples of `offset` (1371 s of run time) and the `mac` grid at three corners (1172 s) are the largest shares of the stage's CPU. Both already solve with KLU.
+- The order of the locked rows starts `model`, `stability` and `weights` late.
