@@ -170,7 +170,7 @@ def point_lines(vdd, nodesets):
 
 # NODESETS
 # ngspice solves the operating point again for every AC run, and from its junction guesses
-# the whole macro needs about 1300 iterations of gmin stepping. A first run therefore solves
+# the whole macro needs 800 to 1300 iterations of gmin stepping. A first run therefore solves
 # each point once and writes it out, and the AC runs of that point start from it as
 # nodesets, from which Newton iteration converges in about 30 iterations to the same point.
 # Each nodeset makes the early iterations slower, so only the nets that Newton iteration
