@@ -7,10 +7,10 @@ CI runs `make check`, which ends in `signoff run` on each configuration. For sky
 | Commit | Command | Wall | Spec stage (s) | Faults stage (s) |
 |---|---|---|---|---|
 | c93af24 | CI | 66 min 53 s | 2328 | 1417 |
-| 539f931 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone, machine otherwise idle | 39 min 48 s | 1272 | 937 |
-| 522675f | the same | 33 min 16 s | 1075 | 780 |
+| 539f931 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone | 39 min 48 s | 1272 | 937 |
+| 522675f | the same command on a clean clone | 33 min 16 s | 1075 | 780 |
 
-The run at c93af24 used 363 CPU minutes on 8 cores. The design changed between c93af24 and 539f931 as well as the decks, so the gain is not all from KLU in `power` and `trim`. The design and decks of 522675f are those of 539f931, and every value in its spec/values.csv equals the run at 539f931, so the spread of about 6 minutes between these two runs comes from the machine and not from the project.
+The run at c93af24 used 363 CPU minutes on 8 cores, and the run at 539f931 had nothing else running on the machine. The design changed between c93af24 and 539f931 as well as the decks, so the gain is not all from KLU in `power` and `trim`. The design and decks of 522675f are those of 539f931, and every value in its spec/values.csv equals the run at 539f931, so the spread of about 6 minutes between these two runs comes from the machine and not from the project.
 
 ## Spec stage at 522675f
 
@@ -57,7 +57,7 @@ Together the three runs take 565 s of CPU against 1080 s. Every figure and every
 
 We replayed the per-run times of the CI run at 522675f through signoff's order on 8 workers, which gives the observed end of the stage at 1055 s. With each `stability` run scaled by the ratio of CPU times above for its corner, the stage ends at 991 s, 64 s earlier, and its end is then set by the `model` runs, which start at 512 s and take about 450 s. CI should then take a little over 32 minutes. This estimate comes from the replay and not from a CI run. The faults stage does not run `stability` and does not change.
 
-With the same run times taken longest first, the replay ends at 862 s, close to the 860 s of total run time on 8 cores. Most of what remains above 30 minutes is therefore the order of the runs, which the project's configuration cannot change.
+With the same run times taken longest first, the replay ends at 862 s, close to the 860 s of total run time on 8 cores. That order would save about 130 s more, about what still separates the estimate from 30 minutes, but the project's configuration cannot set it.
 
 ## Faults stage
 

@@ -44,3 +44,5 @@ The bench was run with `signoff sim signoff/skymargin.toml stability --corner C 
 | ff_hot | 56.62 | 280.5 | 281.1 | 195.4 | 195.8 |
 
 At full precision, recomputed from the written sweeps, the largest change of a phase margin over the 46 loop runs of a corner was 1.3e-6 degree and the largest relative change of the loop gain at any frequency 1.5e-7, so the nodesets add only solver noise, far below the printed digits and the 9 degrees between the least margin and its 45-degree bound.
+
+With `--schematic` at tt (the drawn array replaced by its schematic), the bench at 995e8b8 took 180.8 s against 255.9 s at 84b409b, printed the same lines and had no AC run fall back to gmin stepping.
