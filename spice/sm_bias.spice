@@ -6,15 +6,15 @@ XMR0 NR IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd
 XMC0 IREF NC NR VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same cascode as the outputs, so every mirror device sees the same Vds
 
 * CASCODE BIAS
-XMP0 PD IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger at four times the length, about 0.2 uA
-XMP1 PD PD VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ narrower than XMP2, so NC carries about 1.6 times the PD branch
-XMP2 NC PD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy into the cascode bias diode, about 0.35 uA
+XMP0 PD IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger at twice the length, about 0.4 uA
+XMP1 PD PD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for low Vsg at ss_cold
+XMP2 NC PD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy into the cascode bias diode
 * The regular-Vt diode sits about 0.19 V above the lvt cascode Vgs at every corner, which sets the mirror Vds.
 XMD0 NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same current density as a W=1 L=1 diode at 1 uA
 
 * DECOUPLING
 XCG IREF VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF, a larger one delays every output when IREF arrives last
-XCC NC VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF, charged by 0.35 uA within 0.7 us
+XCC NC VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF, charged by 0.4 uA within 0.6 us
 XCP VDD PD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF on the pMOS line
 CWG IREF VSS 10f $ wire load, gate line to ten outputs
 CWC NC VSS 10f $ wire load, cascode line to ten outputs

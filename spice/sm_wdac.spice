@@ -101,18 +101,15 @@ XWP33 NP3 GP3 T33 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=8 mult=8 ad=0.
 XWN33 NN3 GN3 T33 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * STANDING CURRENTS
-* The positive core's h0 is 3 u0 and the negative core's 2 u0, so the two cores hold
-* different totals at code 0. The negative core gets one unit more a branch and sees
-* 16 - u against the positive core's u, so neither core's h falls below 3 u0, at code -8
-* for the positive core and at code +7 for the negative one. A margin loop at 2 u0 left a
-* tail of several percent of a weight step after 300 ns at ss_cold.
-XBP1 AP1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 u0: h0 = 3 u0 with 3 u0 of excess
-XCP1 NP1 PC AP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode
-XBP2 AP2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCP2 NP2 PC AP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBP3 AP3 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCP3 NP3 PC AP3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBN1 AN1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 u0: h0 = 2 u0, 3 u0 of excess and the extra unit
+* The negative core gets one unit more a branch, so it sees 16 - u against the positive
+* core's u and both cores hold equal totals at code 0.
+XBP1 AP1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 u0: h0 = 2 u0 with 3 u0 of excess
+XCP1 NP1 PC AP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=5 mult=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode
+XBP2 AP2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP2 NP2 PC AP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=5 mult=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBP3 AP3 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP3 NP3 PC AP3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=5 mult=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBN1 AN1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 u0: 5 standing and the extra unit
 XCN1 NN1 PC AN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBN2 AN2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCN2 NN2 PC AN2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -167,18 +164,17 @@ XZN2 VDD NCAS NN2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.1
 XZN3 VDD NCAS NN3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OUTPUT COPIES
-* Each copy sinks 3h and a pedestal source returns 3 h0 (9 u0 in the positive core, 6 u0 in
-* the negative core), so its pin sinks 3(h - h0).
+* Each copy sinks 3h and a pedestal source returns 3 h0 = 6 u0, so its pin sinks 3(h - h0).
 XOP1 QP1 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain 3, same unit as the branch sinks
-XEP1 EP1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pedestal 3 h0 = 9 u0
-XFP1 QP1 PC EP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=9 mult=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEP1 EP1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pedestal 3 h0 = 6 u0
+XFP1 QP1 PC EP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKP1 WP1 NCAS QP1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output cascode, three branch cascodes
 XOP2 QP2 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XEP2 EP2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFP2 QP2 PC EP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=9 mult=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEP2 EP2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFP2 QP2 PC EP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKP2 WP2 NCAS QP2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XON1 QN1 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XEN1 EN1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pedestal 3 h0 = 6 u0
+XEN1 EN1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFN1 QN1 PC EN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKN1 WN1 NCAS QN1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XON2 QN2 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
