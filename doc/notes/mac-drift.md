@@ -49,3 +49,53 @@ Three scratch copies of the `mac` deck were run at ss_cold on the design of 539f
 - The copy of the array from the third ripple attempt (XNK2 widened, output cascodes in saturation at ss_cold) read 2.83% with 600 ns windows, so the cascodes' headroom is not the cause.
 
 The row and its window stay as they are. The next attempt is a faster unit at small `a` together with the DAC's standing floor of `h` (review item V1), which the power row must pay for.
+
+## Bisection of the tail at ss_cold on 84b409b
+
+We took the deck that `signoff sim signoff/skymargin.toml mac --corner ss_cold` writes and cut it down to a single step. The trim code is held at 16 (the code the search finds at ss_cold) with `DONE` high. Every input settles for 2.5 us, one step is made with 1 ns edges, and the deck runs in plain ngspice with the start-up file that signoff writes. Zero-volt sources in series with the four pins of `xdac0` give the pin currents. The tail is the change from 300 ns to 598 ns after the step, the same interval the bench uses. A source's branch current alternates by about 2 nA from one time step to the next (trapezoidal ringing), so pin currents are averaged over two adjacent steps. The scratch decks stay outside the repository.
+
+| Step (every other input held) | Tail of `V_OD` (mV) | Same step, DAC pins replaced by ideal current steps (mV) |
+|---|---|---|
+| weights of channels 0 and 2 from -8 to -6, pixel at 0 A | -7.20 | +2.19 |
+| weights of channels 0 and 2 from 0 to +2, pixel at 0 A | 4.05 | 3.65 |
+| pixels of channels 1 and 3 from 1 to 1.25 uA, weight -8 | 4.71 | |
+| both of the last two at once (the step into line 9 of mac_points.txt) | 8.56 | |
+| pixels of channels 0 and 2 from 1 to 1.25 uA, weight -8 | 4.54 | |
+| pixels of channels 0 and 2 from 1 to 1.25 uA, weight +7 | 1.37 | |
+| pixels of channels 0 and 2 from 0 to 0.25 uA, weight -8 | 2.15 | |
+
+In the ideal case each of the four pins of `xdac0` and `xdac2` was a current source that steps in 1 ns from the pin current before the step to the one 2.4 us after it.
+
+- The idea that `QP1` floats at code -8 does not hold. At ss_cold the output cascode `XKP1` runs in triode (`NCAS` at 1.115 V, the A nodes at 0.3 to 0.5 V), so `QP1` sits within 0.03 mV of `A0PP` (502.17 against 502.19 mV at code -8) and the unit's input node holds it. This is true at every code at ss_cold, not only at -8.
+- Leaving code -8 is slow because of the positive core's margin loop at `h0` = 2 u0. Between 300 and 598 ns `SP` still moves 2.97 mV of its 28.8 mV step, and `W+` on `A0PP` and `A0PN` still moves 9.5 and 9.0 nA of a 61 nA step. `PC` also recovers slowly from the switch drivers' kick (10.7 mV at 300 ns, about 1.2 us time constant), but holding `PC` with 1 uF to VDD in the DAC-alone deck leaves the tail as it was (9.0 nA against 8.4 nA).
+- For a step in the middle of the code range the DAC pins are within 0.3 nA of their final values at 300 ns, and ideal pins still leave 3.65 of the 4.05 mV. A pixel step at weight -8 leaves 4.71 mV with every DAC pin constant. In that case the unit on `A1NN` still moves its S node by 0.55 mV (of a 6.7 mV step) after 300 ns while its A node has settled, and `A1PN` itself still moves by 0.30 mV, so the current into that unit is still changing.
+- The grid's worst points are the mid-range weight step and the pixel step near 1 uA at an end code together (lines 8, 9, 17, 71 and 80 of mac_points.txt). The weight DAC takes part in them only through the mid-range step, where it contributes about 0.4 mV.
+
+The DAC alone (ss_cold, ideal 0.5 uA into `IB`, every pin at 0.45 V) gives the same picture. The tail is the change of `W+ - W-` on one pin pair, in nA:
+
+| Step | -8 to -6 | -6 to -8 | +7 to +6 | +6 to +7 | 0 to +2 | +2 to 0 | -4 to -2 |
+|---|---|---|---|---|---|---|---|
+| step (nA) | 123.9 | -124.3 | -62.0 | 62.2 | 124.5 | -124.5 | 124.4 |
+| tail (nA) | 8.41 | -7.95 | -3.11 | 3.26 | 0.48 | -0.23 | 0.83 |
+
+## Attempt 2: a standing floor of h in the weight DAC
+
+The positive core's standing sources were raised from 5 to 6 u0 a branch and its pedestals from 6 to 9 u0. Its floor `h0` is then 3 u0, and the negative core, which carries the extra steered unit, already has 3 u0 at code +7, so neither core's h falls below 3 u0. The 94 nA a DAC that this adds was partly paid in sm_bias, where the PD branch of the cascode bias was cut from about 0.4 to 0.2 uA (XMP0 at L=8, XMP1 at W=1.5). The variants we compared and their cost are in the note on the weight DAC's standing floor.
+
+Each figure is from `signoff sim signoff/skymargin.toml BENCH --corner CORNER -j 1` on 97b0921, against the same command on 84b409b.
+
+| Row | Corner | 84b409b | 97b0921 |
+|---|---|---|---|
+| `mac.drift_pct` (at most 2%) | ss_cold | 2.84 (8.35 mV) | 2.87 (8.45 mV) |
+| `mac.worst_pct` | ss_cold | 2.85 | 2.87 |
+| `mac.error_pct` | ss_cold | 1.00 | 1.00 |
+| `mac.drift_pct` | tt | 1.83 | 1.87 |
+| `mac.drift_pct` | ff_hot | 1.93 | 1.92 |
+| `power.total_uw` (at most 260 uW) | tt | 259.34 | 259.64 |
+| `startup.time_us` (at most 10 us) | ss_cold | 9.966 | 9.982 |
+
+The steps out of code -8 lost about half their tail, as the bisection predicts: the point on line 5 of mac_points.txt fell from 5.10 to 2.09 mV, and those on lines 13 and 77 from 6.2 to 3.2 mV at ss_cold. The worst points did not move, since their tail lies behind the DAC pins, and the one on line 8 grew from 6.89 to 7.94 mV. The change was reverted in 40e0887 and the other rows it was checked against are listed in the note on the weight DAC's standing floor.
+
+## Where the rest of the tail lies
+
+A third attempt in the weight DAC was not made, because the bisection leaves nothing in it that could bring the worst points under 2%. With ideal DAC pins, a mid-range weight step still leaves 3.65 mV and a pixel step near 1 uA at weight -8 leaves 4.71 mV with the DAC constant, and together they come to about 8.5 mV at ss_cold. Both tails sit in the S-AC units and the input stage: the S node of the unit whose input carries the full W- at weight -8, and the input of the unit that sees only the pixel copy while W+ is zero. The next attempt belongs in those blocks, at the unit's margin loop and at the input stage's output near zero current.
