@@ -16,7 +16,7 @@ At tt and ff_hot the three largest drifts (6.2 to 7.0 mV) follow the grid's firs
 
 ## Fix
 
-The row stays as it is, and it stands open in signoff/pending until the weight DAC's standing floor is in. The datasheet tells the host to allow the weight-write time after a weight write.
+The row stays as it is and stands open in signoff/pending (see the sections below for the attempts). The datasheet tells the host to allow the weight-write time after a weight write.
 
 ## After the DAC's branch clamps
 
