@@ -98,4 +98,4 @@ The steps out of code -8 lost about half their tail, as the bisection predicts: 
 
 ## Where the rest of the tail lies
 
-A third attempt in the weight DAC was not made, because the bisection leaves nothing in it that could bring the worst points under 2%. With ideal DAC pins, a mid-range weight step still leaves 3.65 mV and a pixel step near 1 uA at weight -8 leaves 4.71 mV with the DAC constant, and together they come to about 8.5 mV at ss_cold. Both tails sit in the S-AC units and the input stage: the S node of the unit whose input carries the full W- at weight -8, and the input of the unit that sees only the pixel copy while W+ is zero. The next attempt belongs in those blocks, at the unit's margin loop and at the input stage's output near zero current.
+A third attempt in the weight DAC was not made, because the bisection leaves nothing in it that could bring the worst points under 2%. With ideal DAC pins, a mid-range weight step still leaves 3.65 mV and a pixel step near 1 uA at weight -8 leaves 4.71 mV with the DAC constant, and together they come to about 8.5 mV at ss_cold. With the same zero-volt sources on the four outputs of `xin1` and `xin3`, the input stage's currents in the pixel step are within 0.02 nA of their final values at 300 ns (a step of 62 nA on each output), so both tails sit in the S-AC units. The clearest case is the S node of the unit whose input carries the full W- at weight -8, which still moves after its input current and A node have settled. The next attempt belongs in sm_sac, at the unit's margin loop.
