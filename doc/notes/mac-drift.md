@@ -68,7 +68,7 @@ In the ideal case each of the four pins of `xdac0` and `xdac2` was a current sou
 
 - The idea that `QP1` floats at code -8 does not hold. At ss_cold the output cascode `XKP1` runs in triode (`NCAS` at 1.115 V, the A nodes at 0.3 to 0.5 V), so `QP1` sits within 0.03 mV of `A0PP` (502.17 against 502.19 mV at code -8) and the unit's input node holds it. This is true at every code at ss_cold, not only at -8.
 - Leaving code -8 is slow because of the positive core's margin loop at `h0` = 2 u0. Between 300 and 598 ns `SP` still moves 2.97 mV of its 28.8 mV step, and `W+` on `A0PP` and `A0PN` still moves 9.5 and 9.0 nA of a 61 nA step. `PC` also recovers slowly from the switch drivers' kick (10.7 mV at 300 ns, about 1.2 us time constant), but holding `PC` with 1 uF to VDD in the DAC-alone deck leaves the tail as it was (9.0 nA against 8.4 nA).
-- For a step in the middle of the code range the DAC pins are within 0.3 nA of their final values at 300 ns, and ideal pins still leave 3.65 of the 4.05 mV. A pixel step at weight -8 leaves 4.71 mV with every DAC pin constant. In that case the unit on `A1NN` still moves its S node by 0.55 mV (of a 6.7 mV step) after 300 ns while its A node has settled, and `A1PN` still moves by 0.30 mV although the currents fed into it have settled.
+- For a step in the middle of the code range the DAC pins are within 0.3 nA of their final values at 300 ns, and ideal pins still leave 3.65 of the 4.05 mV. A pixel step at weight -8 leaves 4.71 mV with every DAC pin constant. In that case the unit on `A1NN` still moves its S node by 0.55 mV (of a 6.7 mV step) after 300 ns while its A node has settled, and `A1PN` still moves by 0.30 mV although the input stage's current into it has settled and the DAC's code is constant.
 - The grid's worst points are the mid-range weight step and the pixel step near 1 uA at an end code together (lines 8, 9, 17, 71 and 80 of mac_points.txt). The weight DAC takes part in them only through the mid-range step, where it contributes about 0.4 mV.
 
 The DAC alone (ss_cold, ideal 0.5 uA into `IB`, every pin at 0.45 V) gives the same picture. The tail is the change of `W+ - W-` on one pin pair, in nA:
