@@ -99,3 +99,38 @@ The steps out of code -8 lost about half their tail, as the bisection predicts: 
 ## Where the rest of the tail lies
 
 A third attempt in the weight DAC was not made, because the bisection leaves nothing in it that could bring the worst points under 2%. With ideal DAC pins, a mid-range weight step still leaves 3.65 mV and a pixel step near 1 uA at weight -8 leaves 4.71 mV with the DAC constant, and together they come to about 8.5 mV at ss_cold. With the same zero-volt sources on the four outputs of `xin1` and `xin3`, the input stage's currents in the pixel step are within 0.02 nA of their final values at 300 ns (a step of 62 nA on each output), so both tails sit in the S-AC units. The clearest case is the S node of the unit whose input carries the full W- at weight -8, which still moves after its input current and A node have settled. The next attempt belongs in sm_sac, at the unit's margin loop.
+
+## Bisection inside the array at ss_cold on c95d0bf
+
+We used the single-step decks of the previous bisection with the drawn array's merged extraction of c95d0bf, which is the same as that of 84b409b, and with copies of that extraction changed as listed below. Zero-volt sources on the four pins of `xdac1` give its pin currents. The tail is again the change of `V_OD` from 300 ns to 598 ns after the step. The decks stay outside the repository.
+
+| Copy of the array | Pixel step, channels 1 and 3 from 1 to 1.25 uA at weight -8 (mV) | Weight step, channels 0 and 2 from 0 to +2 (mV) | Both at once, the step into line 9 (mV) |
+|---|---|---|---|
+| as drawn | 4.71 | 4.05 | 8.56 |
+| `IBU` held by 1 uF to VDD, `NC` by 1 uF to VSS | 4.77 | | |
+| `VG` of every unit held by 1 uF to VSS | 4.52 | 3.79 | |
+| clamp gate replica at one unit a finger (`XGC` and `XGD` with 2 fingers instead of 8) | 4.50 | | |
+| wiring capacitance of every branch node (`NA1` to `NR3`) at 50% | 3.00 | 3.78 | 6.58 |
+| the same at 25% | 1.72 | 2.78 | 4.39 |
+| the same removed | | | 2.53 |
+
+- The shared lines do not hold the tail. Held by ideal capacitors, they change by less than 0.01 mV over the window and the tail stays as it was. The clamp gate and the clamp level take off less than 5%.
+- The tail is held by the branch nodes of the units whose branches cross between clamped and rectifying. In the pixel step `NR1` of the unit on `A1NN` rises 146 mV from its clamp level to the rectifier's on level and still moves 32 mV in the window, and `NA3` of the unit on `A1PN` falls 103 mV and still moves 23 mV. Near the crossing such a node is driven only by the small difference between its copy and `h`, through a rectifier or clamp in weak inversion, so it slews. The unit's `S` follows that branch's rectifier current, which is the movement of `S` after its A node has settled.
+- On the drawn array a branch node carries 36 to 53 fF of wiring (46.5 fF on average over the 96 nodes). Removing it leaves 2.53 mV on the worst step, which is the share of the DAC pins, the A nodes and the devices' own capacitance.
+- We attribute the movement of an A node with settled pin currents (0.30 mV on `A1PN`, 0.22 mV on `A0NP` with ideal DAC pins) to the same nodes. At ss_cold the input copies `XPA2` and `XPA3` run near the edge of triode, so their gate charge follows a slewing drain. This was estimated, not isolated by a run of its own.
+
+The row asks for at most 2% of full scale, about 5.9 mV at ss_cold. Interpolating between the 50% and 25% copies, the worst step meets it with the branch-node wiring at about 40% of its present value, or about 19 fF a node.
+
+## Attempt 3: device order in the unit
+
+The unit's layout places devices in netlist order within each row, and the first devices of a row sit next to the spines. We drew two orders of the unit's netlist with `make layout` and read the average wiring capacitance of a branch node from the merged extraction:
+
+| Order | Wiring a branch node (fF) | Pixel step tail (mV) |
+|---|---|---|
+| as drawn | 46.5 | 4.71 |
+| branch sources, sinks, rectifiers and clamps first in their rows | 44.0 | 4.64 |
+| the same, with the C sink at the bottom and `XNA`, `XNO2` and `XNO3` in the nMOS row next to the margin loop | 48.6 | |
+
+Neither order comes near the 60% cut that is needed. The wiring is spread over the unit: the 30 fingers of `XPR1` span a 69 um row whose drain track lies over the n-well (about 16 fF of `NR1` to VDD), every branch node has a track in three channels and a metal3 spine between them, and each track crosses a spine field of about 20 um. A cut of this size needs a new floorplan of the unit's branch nodes, or fewer and narrower devices on each node, which would also move the mismatch draws.
+
+The attempt was not carried to a drawn array, so no sign-off or bench was run on it, and the unit's netlist and the layout script are as they were. The row `mac_drift` stays open with this analysis.
