@@ -114,7 +114,7 @@ We used the single-step decks of the previous bisection with the drawn array's m
 | the same at 25% | 1.72 | 2.78 | 4.39 |
 | the same removed | | | 2.53 |
 
-- The shared lines do not hold the tail. Held by ideal capacitors, they change by less than 0.01 mV over the window and the tail stays as it was. The clamp gate and the clamp level take off less than 5%.
+- The shared lines do not hold the tail. As drawn they change by 0.01 mV or less over the window, and holding them with ideal capacitors leaves the tail as it was. The clamp gate and the clamp level take off less than 5%.
 - The tail is held by the branch nodes of the units whose branches cross between clamped and rectifying. In the pixel step `NR1` of the unit on `A1NN` rises 146 mV from its clamp level to the rectifier's on level and still moves 32 mV in the window, and `NA3` of the unit on `A1PN` falls 103 mV and still moves 23 mV. Near the crossing such a node is driven only by the small difference between its copy and `h`, through a rectifier or clamp in weak inversion, so it slews. The unit's `S` follows that branch's rectifier current, which is the movement of `S` after its A node has settled.
 - On the drawn array a branch node carries 36 to 53 fF of wiring (46.5 fF on average over the 96 nodes). Removing it leaves 2.53 mV on the worst step, which is the share of the DAC pins, the A nodes and the devices' own capacitance.
 - We attribute the movement of an A node with settled pin currents (0.30 mV on `A1PN`, 0.22 mV on `A0NP` with ideal DAC pins) to the same nodes. At ss_cold the input copies `XPA2` and `XPA3` run near the edge of triode, so their gate charge follows a slewing drain. This was estimated, not isolated by a run of its own.
