@@ -42,7 +42,7 @@ XDR3 NR3 NR3 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58
 * off swings by about half a volt instead of falling to VSS. The step still couples into IB,
 * NC and A through the gate-drain capacitance of its sources. The shared lines spread it over
 * sixteen units but recover with the time constant of one unit's diode and gate, since every
-* unit adds both in the same ratio. On the drawn array every branch node carries about 70 fF
+* unit adds both in the same ratio. On the drawn array every branch node carries about 45 fF
 * of wiring, so the clamp level sets how much charge a branch must move when it turns on or off.
 XCA1 VDD VG NA1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum gate on VG
 XCA2 VDD VG NA2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
