@@ -28,14 +28,15 @@ ciref IREF 0 1p
 * first and the +4 point second, each with three windows because each follows a jump across
 * the whole range, and the grid starts from the +4 point's inputs. WINDOW steps by
 * one at the start of each window with a 1 ns edge, and every pin follows it linearly.
+* ngspice expands every function call in place, so each function below uses its argument as
+* few times as it can. The serpentine row is min(s, 17 - s) with s = (point - 3) mod 18, and a
+* weight code plus 16 has the same four low bits as its unsigned form.
 .func lin(a, b, f) {a + (f - floor(f))*(b - a)}
 .func ga(n) {n > 2.5 ? floor((n - 2.5)/9) : 0}
-.func gr(n) {n > 2.5 ? n - 3 - 9*ga(n) : 0}
-.func gb(n) {ga(n) - 2*floor(ga(n)/2) > 0.5 ? 8 - gr(n) : gr(n)}
+.func gb(n) {n > 2.5 ? min(n - 3 - 18*floor((n - 3)/18), 20 - n + 18*floor((n - 3)/18)) : 0}
 .func pt(m) {m < -0.5 ? 0 : (m < 2.5 ? 2 : (m < 5.5 ? 1 : m - 3))}
 .func pix(g, n) {n > 2.5 ? (grid_pixel(g)) : (n > 1.5 ? 2e-6 : 0)}
 .func cw(g, n) {n > 2.5 ? (grid_code(g)) : (n > 0.5 ? -8 : 0)}
-.func uns(c) {c + (c < -0.5 ? 16 : 0)}
 .func b0(u) {floor(u + 0.5) - 2*floor((u + 0.5)/2)}
 .func b1(u) {floor((u + 0.5)/2) - 2*floor((u + 0.5)/4)}
 .func b2(u) {floor((u + 0.5)/4) - 2*floor((u + 0.5)/8)}
@@ -43,8 +44,8 @@ ciref IREF 0 1p
 .func b4(u) {floor((u + 0.5)/16)}
 .func pa(n) {pix(ga(n), n)}
 .func pb(n) {pix(gb(n), n)}
-.func ua(n) {uns(cw(ga(n), n))}
-.func ub(n) {uns(cw(gb(n), n))}
+.func ua(n) {cw(ga(n), n) + 16}
+.func ub(n) {cw(gb(n), n) + 16}
 bwindow WINDOW 0 V = time < tgrid ? 0 : floor((time - tgrid)/tpoint) + min(1, (time - tgrid - tpoint*floor((time - tgrid)/tpoint))/1n)
 rwindow WINDOW 0 1meg
 
