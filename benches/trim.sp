@@ -54,6 +54,9 @@ xcn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 .control
 set num_threads=1
 option klu
+* A sweep point that fails its Newton iterations goes to gmin stepping, which starts again
+* from zero, so the second plain attempt that would come before it is skipped.
+option noopiter
 dc vindex 0 33 1
 
 * FULL SCALE
