@@ -30,10 +30,11 @@ ciref IREF 0 1p
 * one at the start of each window with a 1 ns edge, and every pin follows it linearly.
 * ngspice expands every function call in place, so each function below uses its argument as
 * few times as it can. The serpentine row is min(s, 17 - s) with s = (point - 3) mod 18, and a
-* weight code plus 16 has the same four low bits as its unsigned form.
+* weight code plus 16 has the same four low bits as its unsigned form. ga and gb are only
+* read by pix and cw, which ignore them below point 3, so they have no test of their own.
 .func lin(a, b, f) {a + (f - floor(f))*(b - a)}
-.func ga(n) {n > 2.5 ? floor((n - 2.5)/9) : 0}
-.func gb(n) {n > 2.5 ? min(n - 3 - 18*floor((n - 3)/18), 20 - n + 18*floor((n - 3)/18)) : 0}
+.func ga(n) {floor((n - 2.5)/9)}
+.func gb(n) {min(n - 3 - 18*floor((n - 3)/18), 20 - n + 18*floor((n - 3)/18))}
 .func pt(m) {m < -0.5 ? 0 : (m < 2.5 ? 2 : (m < 5.5 ? 1 : m - 3))}
 .func pix(g, n) {n > 2.5 ? (grid_pixel(g)) : (n > 1.5 ? 2e-6 : 0)}
 .func cw(g, n) {n > 2.5 ? (grid_code(g)) : (n > 0.5 ? -8 : 0)}
