@@ -1,6 +1,6 @@
 # Bench run time
 
-The `mac` bench and the `model` bench both simulate the 81-point MAC grid in one transient of 54.2 us (a 2 us trim search, then 87 windows of 600 ns), so the grid runs three times in each of the two benches of the spec stage and three more times in the sm_sac fault's rounds of the `model` bench. The `model` bench's length is set by its grid run, which ends well after the block runs beside it (434 s against about 145 s at ss_cold in the CI run at 522675f). We looked at where the grid transient spends its time and kept one change, which gives the same points byte for byte and takes about 40% less CPU time. One option in the `trim` deck saves a further 9% of that bench's iterations with the same sweep values.
+The `mac` bench and the `model` bench both simulate the 81-point MAC grid in one transient of 54.2 us (a 2 us trim search, then 87 windows of 600 ns), so the grid runs three times in each of the two benches of the spec stage and three more times in the sm_sac fault's rounds of the `model` bench. The `model` bench's length is set by its grid run, which ends well after the block runs beside it (434 s against about 145 s at ss_cold in the CI run at 522675f). We looked at where the grid transient spends its time and kept a rewrite of its decoding functions, which gives the same points byte for byte and takes about half the CPU time. One option in the `trim` deck saves a further 9% of that bench's iterations with the same sweep values.
 
 ## Where the grid run spends its time
 
@@ -20,27 +20,27 @@ ngspice expands every `.func` call in place. The weight pins called the grid fun
 
 ## Kept: decoding functions that use their arguments fewer times
 
-The serpentine column is now min(s, 17 - s) with s = (point - 3) mod 18, and the bits are taken from the code plus 16, which has the same four low bits as the unsigned code, so the sign fold goes. A weight pin on the serpentine column now reads `v(WINDOW)` about 1000 times, and on the other column about 430 times instead of 870. The functions give the same values at every point and the matrix keeps its size, so the run takes exactly the same steps (5463 accepted, 10 rejected, 19132 iterations at ss_cold), and `mac_points.txt` is the same file byte for byte at every corner.
+The serpentine column is now min(s, 17 - s) with s = (point - 3) mod 18, and the bits are taken from the code plus 16, which has the same four low bits as the unsigned code, so the sign fold goes (24f9d51). `ga` and `gb` also lost their test for the points below 3, because `pix` and `cw`, their only readers, ignore them there (6bc8922). A weight pin on the serpentine column now reads `v(WINDOW)` 818 times, and on the other column 242 times instead of 866. The functions give the same values at every point and the matrix keeps its size, so the run takes exactly the same steps (5463 accepted, 10 rejected, 19132 iterations at ss_cold for 24f9d51), and `mac_points.txt` is the same file byte for byte at every corner.
 
-Each figure below comes from `signoff sim signoff/skymargin.toml mac --corner C -j 1`. The earlier column at ss_cold was run on 84b409b, and the tt and ff_hot entries of that column come from the CI run at 522675f (`.ci/run` on a clean clone), whose design and decks are those of 84b409b. The later column was run on 24f9d51. Two other workers shared the machine.
+Each figure below comes from `signoff sim signoff/skymargin.toml mac --corner C -j 1` with the `mac` deck of the commit named in the column. Two other workers shared the machine, more heavily during the runs on 24f9d51 and the ss_cold run on 84b409b than during the others, so the times compare only roughly.
 
-| Corner | CPU before (s) | CPU after (s) | Wall after (s) | `error_pct` | `full_scale_mv` | `worst_pct` | `drift_pct` | `drift_mv` |
-|---|---|---|---|---|---|---|---|---|
-| tt | (385 wall in CI) | 269.5 | 271.7 | 0.9687 | 273.6105 | 2.6385 | 1.8281 | 5.0020 |
-| ss_cold | 414.1 | 243.9 | 245.9 | 1.0029 | 293.6830 | 2.8491 | 2.8421 | 8.3469 |
-| ff_hot | (405 wall in CI) | 254.7 | 256.9 | 1.2046 | 239.6895 | 2.9616 | 1.9283 | 4.6220 |
+| Corner | CPU on 84b409b (s) | CPU on 24f9d51 (s) | CPU on 6bc8922 (s) | Wall on 6bc8922 (s) | `error_pct` | `full_scale_mv` | `worst_pct` | `drift_pct` | `drift_mv` |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 358.5 | 269.5 | 179.9 | 181.7 | 0.9687 | 273.6105 | 2.6385 | 1.8281 | 5.0020 |
+| ss_cold | 414.1 | 243.9 | 192.8 | 194.9 | 1.0029 | 293.6830 | 2.8491 | 2.8421 | 8.3469 |
+| ff_hot | 374.2 | 254.7 | 212.0 | 212.9 | 1.2046 | 239.6895 | 2.9616 | 1.9283 | 4.6220 |
 
-The figures are those of the CI run at 522675f at every corner.
+The figures are the same on all three commits and equal those of the CI run at 522675f (`.ci/run` on a clean clone), whose design and decks are those of 84b409b.
 
-The `model` bench copies the `mac` deck for its grid run, so it takes the change with it. Each `model` run below is `signoff sim signoff/skymargin.toml model --corner C -j 1` on 24f9d51, and its grid points and every printed figure (`agreement_pct`, `error_pct`, `worst_agreement_pct`, `transistor_error_pct` and the other fifteen) are those of the CI run at 522675f at each corner. The grid run still ends last, 194 to 204 s after the bench starts, against 72 to 93 s for the block runs.
+The `model` bench copies the `mac` deck for its grid run, so it takes the change with it. Each `model` run below is `signoff sim signoff/skymargin.toml model --corner C -j 1` on the commit named in the column, and in every run the grid points and every printed figure (`agreement_pct`, `error_pct`, `worst_agreement_pct`, `transistor_error_pct` and the other fifteen) are those of the CI run at 522675f. On 6bc8922 the grid run still ends last, 157 to 200 s after the bench starts, against 84 to 95 s for the block runs.
 
-| Corner | Wall in the CI run at 522675f (s) | Wall after (s) | CPU after (s), both ngspice runs | `agreement_pct` | `error_pct` | `transistor_error_pct` |
-|---|---|---|---|---|---|---|
-| tt | 439 | 227.1 | 304.6 | 0.3679 | 1.3675 | 0.9687 |
-| ss_cold | 434 | 223.6 | 306.6 | 0.5708 | 1.2492 | 1.0029 |
-| ff_hot | 455 | 214.3 | 311.8 | 0.5119 | 1.5293 | 1.2046 |
+| Corner | Wall in the CI run at 522675f (s) | Wall on 24f9d51 (s) | Wall on 6bc8922 (s) | CPU on 6bc8922 (s), both ngspice runs | `agreement_pct` | `error_pct` | `transistor_error_pct` |
+|---|---|---|---|---|---|---|---|
+| tt | 439 | 227.1 | 221.5 | 311.8 | 0.3679 | 1.3675 | 0.9687 |
+| ss_cold | 434 | 223.6 | 176.4 | 266.5 | 0.5708 | 1.2492 | 1.0029 |
+| ff_hot | 455 | 214.3 | 182.2 | 284.5 | 0.5119 | 1.5293 | 1.2046 |
 
-The sm_sac fault's two rounds of the `model` bench on 2 cores should shorten by the same amount, about 3.5 minutes each. This is an estimate from the runs above and not from a CI run.
+The sm_sac fault's two rounds of the `model` bench on 2 cores should shorten in proportion, by about 3 to 4 minutes each. This is an estimate from the runs above and not from a CI run.
 
 ## Tried and not kept
 
@@ -88,3 +88,7 @@ The figures equal those of the CI run at 522675f. The iteration count falls by 9
 We also tried `option itl2=200` in place of the default (50, which ngspice raises to 100), so that more points might converge without gmin stepping. The first 23 points still needed it and the run was slower, so we stopped it.
 
 The sweeps of `model_unit.sp` and `model_blocks.sp` look alike in the CI run at 522675f (all 106 unit points and all 64 block points through gmin stepping at ss_cold and ff_hot, none of the unit points and 60 of the 64 block points at tt). With the option in both decks, `signoff sim signoff/skymargin.toml model --corner tt -j 1` on the working tree of f81f392 printed the same figures, but sac.txt and the block sweeps differed by up to 2e-7 of their values, so some plain attempts had converged without a note in the log. The fit of the S-AC unit magnified this into offsets 1.4 nA higher (`sac_offset 1` 0.2261413 against 0.2247385 uA) and a removal 10 nA higher, which cancel in the unit's output. The block runs do not set the length of the `model` bench, so the option was taken out of both decks again.
+
+## Expected effect on CI
+
+The spec stage runs the grid six times (`mac` and `model` at three corners), and each run now takes about 170 s less CPU time, so the stage should need about 17 CPU minutes less out of roughly 140 (1075 s on 8 cores at 522675f). The `trim` option saves about 10 s at each corner. These are estimates from single runs on a shared machine, and only a whole CI run will show the new wall time.
