@@ -668,7 +668,9 @@ does.
        on the revised design are recorded in the design note "sm_array: settling on the
        extracted array".
    * - ``mac_drift``
-     - Points still move in the last 300 ns of their 600 ns windows at ss_cold, by about
-       7 mV after a weight step that leaves code -8 and 5 mV after a pixel step at weight
-       -8. The tail is over by about 900 ns. One attempt is recorded in the design note
-       "mac: points still moving at the end of their 600 ns windows".
+     - Points still move in the last 300 ns of their 600 ns windows at ss_cold, by up to
+       8.35 mV in the CI run at 539f931, and the tail is over by about 900 ns. It is held by the
+       wiring of the branch nodes in the units whose branches cross between clamped and
+       rectifying, the same wiring that holds the settling overshoot. Three attempts are
+       recorded in the design note "mac: points still moving at the end of their 600 ns
+       windows".

@@ -318,8 +318,10 @@ is not in the design, the cell says so, and the row stays in the pending list.
      - the ``.ac`` split per block and path; ``ripple`` at every corner
      - split: yes; DAC floor: tried with S1 and not kept, then left out because branch
        clamps on the DAC's branch nodes removed the slow weight edge without standing
-       current; the array's OUTN output cascodes leave saturation at ss_cold at full
-       scale (ripple note), not yet mended
+       current, and tried again at 3 u0 against the MAC drift and not kept (2.87% at
+       ss_cold, MAC drift note); the array's OUTN output cascodes leave saturation at
+       ss_cold at full scale (ripple note), and the weight DAC's output cascodes run in
+       triode at every code at ss_cold (MAC drift note), not yet mended
    * - V2
      - The overshoot, not the ``NC`` tail, holds the pixel step at ss_cold, and halving
        ``h(0)`` would make it larger.
