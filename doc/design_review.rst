@@ -308,7 +308,8 @@ is not in the design, the cell says so, and the row stays in the pending list.
      - CI stays within 30 minutes on 8 idle cores, and longer sweeps are make targets with
        recorded results.
      - CI wall time in each closing note; the bench times in the note on CI wall time
-     - yes; 39 min 48 s at 539f931 against 66 min 53 s at c93af24, still above the aim
+     - yes; 21 min 50 s at cc2a0c3, against 39 min 48 s at 539f931 and 66 min 53 s at
+       c93af24
    * - V1
      - The weight DAC's drain junctions in the n-well inject supply ripple whatever the
        cascode does, so the subtraction rule alone cannot reach 0.5%.

@@ -9,8 +9,34 @@ CI runs `make check`, which ends in `signoff run` on each configuration. For sky
 | c93af24 | CI | 66 min 53 s | 2328 | 1417 |
 | 539f931 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone | 39 min 48 s | 1272 | 937 |
 | 522675f | the same command on a clean clone | 33 min 16 s | 1075 | 780 |
+| cc2a0c3 | `HOME=$(mktemp -d) bash .ci/run` on a clean clone | 21 min 50 s | 773 | 415 |
 
 The run at c93af24 used 363 CPU minutes on 8 cores, and the run at 539f931 had nothing else running on the machine. The design changed between c93af24 and 539f931 as well as the decks, so the gain is not all from KLU in `power` and `trim`. The design and decks of 522675f are those of 539f931, and every value in its spec/values.csv equals the run at 539f931, so the spread of about 6 minutes between these two runs comes from the machine and not from the project.
+
+The run at cc2a0c3 (02:48:52 to 03:10:42 UTC on 2026-12-24, nothing else running) has the design of 539f931 with the faster `stability`, `mac`, `model` and `trim` decks described below and in the note on bench run time. Its spec/values.csv is the same file as that of the run at 539f931, so every figure is unchanged, and CI is within the 30-minute aim.
+
+## Spec stage at cc2a0c3
+
+The times come from the run folders of that run, counted from the start of the stage, as for 522675f below.
+
+| Bench | Runs | First start (s) | Wall per run (s) | Last end (s) |
+|---|---|---|---|---|
+| mac | 3 | 0 | 224 to 225 | 225 |
+| offset | 20 at tt | 0 | 52 to 102 | 310 |
+| system | 3 | 0 | 90 to 108 | 108 |
+| comparator | 20 at tt | 286 | 5 to 6 | 309 |
+| ripple | 3 | 305 | 27 to 34 | 340 |
+| trim | 3 | 305 | 95 to 115 | 420 |
+| settling | 3 | 309 | 86 to 103 | 419 |
+| power | 1 | 336 | 41 | 377 |
+| stability | 3 | 340 | 227 to 239 | 633 |
+| startup | 3 | 403 | 35 to 45 | 454 |
+| model | 3 | 419 | 237 to 241 | 675 |
+| logic | 1 | 451 | 4 | 455 |
+| flow | 1 | 454 | 122 | 576 |
+| weights | 3 | 455 | 186 to 249 | 773 |
+
+`weights` now sets the end of the stage, since its runs start last. The faults stage took 415 s against 780 s, as the `model` runs of the sm_sac fault are about half as long.
 
 ## Spec stage at 522675f
 
@@ -53,15 +79,13 @@ The `stability` bench spent almost all its time solving the operating point of t
 
 Together the three runs take 565 s of CPU against 1080 s. Every figure and every per-loop line that the bench prints is the same before and after at each corner.
 
-## Expected effect
+## Effect of the faster decks
 
-We replayed the per-run times of the CI run at 522675f through signoff's order on 8 workers, which gives the observed end of the stage at 1055 s. With each `stability` run scaled by the ratio of CPU times above for its corner, the stage ends at 991 s, 64 s earlier, and its end is then set by the `model` runs, which start at 512 s and take about 450 s. CI should then take a little over 32 minutes. This estimate comes from the replay and not from a CI run. The faults stage does not run `stability` and does not change.
-
-With the same run times taken longest first, the replay ends at 862 s, close to the 860 s of total run time on 8 cores. That order would save about 130 s more, about what still separates the estimate from 30 minutes, but the project's configuration cannot set it.
+Before the CI run at cc2a0c3, we replayed the per-run times of the run at 522675f through signoff's order on 8 workers, which gives the observed end of the stage at 1055 s. With each `stability` run scaled by the ratio of CPU times above, the replay ended at 991 s. The run at cc2a0c3 also has the `mac` grid of the note on bench run time, which halves the `mac` and `model` runs, and its stage ended at 773 s. With the run times of 522675f taken longest first, the replay ended at 862 s, so the order of the locked rows costs about 130 s of a stage of that length.
 
 ## Faults stage
 
-The sm_sac fault was aimed at `model_agreement`, so it reran the `model` bench at three corners on its 2 cores. Each `model` run keeps two ngspice runs busy, so these three runs need at least two rounds of about 6 minutes after `make layout`. The trim fault reruns `trim` (about 150 s) at three corners on 2 cores and the controller fault reruns the logic bench once, so the sm_sac fault set the length of the stage.
+The sm_sac fault was aimed at `model_agreement`, so it reran the `model` bench at three corners on its 2 cores. Each `model` run keeps two ngspice runs busy, so these three runs need at least two rounds of the `model` bench after `make layout` (about 6 minutes each before the change of the `mac` grid, about 4 minutes after it). The trim fault reruns `trim` (about 150 s) at three corners on 2 cores and the controller fault reruns the logic bench once, so the sm_sac fault set the length of the stage.
 
 The fault bends h(a) in every unit. The mean error of the whole macro stays under the 6% bound of the `function` row, but its worst MAC point moves well past 6% at every corner:
 
@@ -102,6 +126,6 @@ Three more decks were tried and not changed. `startup` moved from 10.479 to 10.5
 
 ## What is left
 
-- The `model` runs start at about 512 s and take about 450 s, so they set the end of the stage once `stability` is shorter. Each simulates the `mac` grid again beside its block runs.
-- The 20 samples of `offset` (1371 s of run time) and the `mac` grid at three corners (1172 s) are the largest shares of the stage's CPU. Both already solve with KLU.
+- `weights` starts last and sets the end of the spec stage. Its weight pins could take the same rewrite of the grid functions as `mac`, which has not been measured.
+- The 20 samples of `offset` (1359 s of run time at cc2a0c3) and the `mac` grid at three corners (674 s) are the largest shares of the stage's CPU. Both already solve with KLU.
 - The order of the locked rows starts `model`, `stability` and `weights` late.
