@@ -191,7 +191,7 @@ def read_nodesets(folder):
             raise BenchError(f"{name} was not written") from None
         found = re.findall(r"^\.ic v\((\S+)\) = (\S+)$", text, re.MULTILINE)
         nodesets[(pixel, code)] = {node: value for node, value in found if HELD.fullmatch(node)}
-    if len({tuple(values) for values in nodesets.values()}) != 1 or not all(nodesets.values()):
+    if len({tuple(held.keys()) for held in nodesets.values()}) != 1 or not all(nodesets.values()):
         raise BenchError("the operating points do not hold the same nodes")
     return nodesets
 

@@ -67,21 +67,14 @@ signoff's help does not say in what order a stage starts its runs. Its source do
 
 Every bench except `weights` is first named by a row of the locked limits file. `weights` is first named by `weight_levels` in signoff/skymargin.toml, and all of that file's rows come after the locked ones, so its runs start last wherever its tables stand. The order of the `[[bench]]` and `[[spec]]` tables in signoff/skymargin.toml therefore moves no run, and the tables were left as they were. Starting the longest runs first would need the locked rows in another order, or signoff ordering runs by their length.
 
-## Stability bench
+## Faster decks
 
-The `stability` bench spent almost all its time solving the operating point of the whole macro by gmin stepping before each of its 92 AC runs. It now solves each of its 13 points once and starts the AC runs from nodesets (see the note "stability: operating points from nodesets"). Both versions were run with `signoff sim signoff/skymargin.toml stability --corner C -j 1`, the old one from a worktree of 84b409b and the new one at aa3cc3d, each beside another of these runs and other simulations on the machine:
-
-| Corner | Wall before (s) | CPU before (s) | Wall after (s) | CPU after (s) |
-|---|---|---|---|---|
-| tt | 389.7 | 390.5 | 187.4 | 188.0 |
-| ss_cold | 407.3 | 407.9 | 178.5 | 179.1 |
-| ff_hot | 280.5 | 281.1 | 195.4 | 195.8 |
-
-Together the three runs take 565 s of CPU against 1080 s. Every figure and every per-loop line that the bench prints is the same before and after at each corner.
+- `stability` spent almost all its time solving the operating point of the whole macro by gmin stepping before each of its 92 AC runs. It now solves each of its 13 points once and starts the AC runs from nodesets. Its three runs take 565 s of CPU against 1080 s, with every printed line unchanged (note "stability: operating points from nodesets").
+- The `mac` grid, which the `model` bench simulates as well, and `trim` are described in the note on bench run time.
 
 ## Effect of the faster decks
 
-Before the CI run at cc2a0c3, we replayed the per-run times of the run at 522675f through signoff's order on 8 workers, which gives the observed end of the stage at 1055 s. With each `stability` run scaled by the ratio of CPU times above, the replay ended at 991 s. The run at cc2a0c3 also has the `mac` grid of the note on bench run time, which halves the `mac` and `model` runs, and its stage ended at 773 s. With the run times of 522675f taken longest first, the replay ended at 862 s, so the order of the locked rows costs about 130 s of a stage of that length.
+Before the CI run at cc2a0c3, we replayed the per-run times of the run at 522675f through signoff's order on 8 workers, which gives the observed end of the stage at 1055 s. With each `stability` run scaled by the ratio of its CPU times before and after at its corner (stability note), the replay ended at 991 s. The run at cc2a0c3 also has the `mac` grid of the note on bench run time, which halves the `mac` and `model` runs, and its stage ended at 773 s. With the run times of 522675f taken longest first, the replay ended at 862 s, so the order of the locked rows costs about 130 s of a stage of that length.
 
 ## Faults stage
 

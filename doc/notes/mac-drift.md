@@ -80,21 +80,9 @@ The DAC alone (ss_cold, ideal 0.5 uA into `IB`, every pin at 0.45 V) gives the s
 
 ## Attempt 2: a standing floor of h in the weight DAC
 
-The positive core's standing sources were raised from 5 to 6 u0 a branch and its pedestals from 6 to 9 u0. Its floor `h0` is then 3 u0, and the negative core, which carries the extra steered unit, already has 3 u0 at code +7, so neither core's h falls below 3 u0. The 94 nA a DAC that this adds was partly paid in sm_bias, where the PD branch of the cascode bias was cut from about 0.4 to 0.2 uA (XMP0 at L=8, XMP1 at W=1.5). The variants we compared and their cost are in the note on the weight DAC's standing floor.
+The positive core's floor `h0` was raised from 2 to 3 u0 on 97b0921, so neither core's h falls below 3 u0, with part of its cost paid in sm_bias. The change, the variants compared in the DAC alone, and every row checked are in the note on the weight DAC's standing floor. With `signoff sim signoff/skymargin.toml mac --corner ss_cold -j 1`, `mac.drift_pct` read 2.87% (8.45 mV) against 2.84% (8.35 mV) on 84b409b, `mac.worst_pct` 2.87 against 2.85 and `mac.error_pct` 1.00 on both.
 
-Each figure is from `signoff sim signoff/skymargin.toml BENCH --corner CORNER -j 1` on 97b0921, against the same command on 84b409b.
-
-| Row | Corner | 84b409b | 97b0921 |
-|---|---|---|---|
-| `mac.drift_pct` (at most 2%) | ss_cold | 2.84 (8.35 mV) | 2.87 (8.45 mV) |
-| `mac.worst_pct` | ss_cold | 2.85 | 2.87 |
-| `mac.error_pct` | ss_cold | 1.00 | 1.00 |
-| `mac.drift_pct` | tt | 1.83 | 1.87 |
-| `mac.drift_pct` | ff_hot | 1.93 | 1.92 |
-| `power.total_uw` (at most 260 uW) | tt | 259.34 | 259.64 |
-| `startup.time_us` (at most 10 us) | ss_cold | 9.966 | 9.982 |
-
-The steps out of code -8 lost about half their tail, as the bisection predicts: the point on line 5 of mac_points.txt fell from 5.10 to 2.09 mV, and those on lines 13 and 77 from 6.2 to 3.2 mV at ss_cold. The worst points did not move, since their tail lies behind the DAC pins, and the one on line 8 grew from 6.89 to 7.94 mV. The change was reverted in 40e0887 and the other rows it was checked against are listed in the note on the weight DAC's standing floor.
+The steps out of code -8 lost about half their tail, as the bisection predicts: the point on line 5 of mac_points.txt fell from 5.10 to 2.09 mV, and those on lines 13 and 77 from 6.2 to 3.2 mV at ss_cold. The worst points did not move, since their tail lies behind the DAC pins, and the one on line 8 grew from 6.89 to 7.94 mV. The change was reverted in 40e0887.
 
 ## Where the rest of the tail lies
 
