@@ -213,7 +213,8 @@ Findings on the first sign-off
 The first whole sign-off run was read against the specification, and further runs were made
 at tt and ss_cold where a figure needed a cause (S1 to S11). A second reading of the revision,
 against the specification and the built netlists without simulation, corrected it (V1 to
-V5). "Exists" is yes where the test or run is in the project now. Where the fix itself
+V5). The 81-point grid on 20 mismatch seeds, run after the second sign-off, gave M1.
+"Exists" is yes where the test or run is in the project now. Where the fix itself
 is not in the design, the cell says so, and the row stays in the pending list.
 
 .. list-table::
@@ -352,6 +353,13 @@ is not in the design, the cell says so, and the row stays in the pending list.
      - The host's reset rule follows the measured start-up time with a margin.
      - ``settling.weight_step_ns`` at ss_cold; ``startup`` at every corner
      - yes
+   * - M1
+     - On mismatch seeds the offset moves with the pixel current, which the trim at zero
+       inputs cannot see.
+     - serious
+     - Better-matched signal copies in ``sm_input``, ``sm_sac`` and ``sm_wdac``.
+     - ``mac_error_seeds`` on 20 seeds
+     - test: yes; fix: three attempts, row open
 
 Planted faults
 --------------
