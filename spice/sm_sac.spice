@@ -24,18 +24,15 @@ XPR2 NR2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=16 ad=4.64 as=4.64 pd=32
 XPR3 NR3 IB VDD VDD sky130_fd_pr__pfet_01v8 W=19 L=2 nf=19 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ r + O3 = 19 units
 
 * MARGIN LOOP
-* The sinks and the gain-8 copy set the unit's gain, so they are regular Vt, which matches about
-* 1.3 times better than lvt at the same area. S sits about 0.1 V higher at ss_cold, and the wider
-* input rectifiers take that back, so the input copies keep their Vsd at a = 1 uA.
-XMA1 NA1 S VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks h, regular Vt and W=2 for 1.5 mV of Vt sigma, L=3 for the S time budget
-XMA2 NA2 S VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA3 NA3 S VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR1 NR1 S VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2 NR2 S VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR3 NR3 S VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDA1 NA1 NA1 S VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rectifier, short L for a fast turn-on, W=4 gives back the copies' headroom at ss_cold
-XDA2 NA2 NA2 S VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDA3 NA3 NA3 S VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA1 NA1 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks h, lvt for headroom at ss_cold, L=3 for match within the S time budget
+XMA2 NA2 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA3 NA3 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR1 NR1 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR2 NR2 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR3 NR3 S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDA1 NA1 NA1 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rectifier, short L for a fast turn-on
+XDA2 NA2 NA2 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDA3 NA3 NA3 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDR1 NR1 NR1 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDR2 NR2 NR2 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDR3 NR3 NR3 S VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,7 +70,7 @@ XNC S NC VSS VSS sky130_fd_pr__nfet_01v8 W=45 L=4 nf=45 ad=13.1 as=13.1 pd=90.6 
 * AFFINE REMOVAL AND OUTPUT COPY x8
 * The gain-8 copy hangs on S itself and the affine part is taken off below the cascode, so h
 * passes one matched copy on its way to OUT and no slow mirror node sits in the signal path.
-XMH OC S VSS VSS sky130_fd_pr__nfet_01v8 W=15.76 L=3 nf=8 ad=4.57 as=4.57 pd=32.68 ps=32.68 $ 8 h, fingers 1.5% under the sinks because the regular copy gains that much at its lower Vds
+XMH OC S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=3 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 h, same finger as the branch sinks
 XPT OC IB VDD VDD sky130_fd_pr__pfet_01v8 W=34 L=2 nf=34 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ 34 units, 8 h(0) less about 300 nA left standing
 XNK OUT VC OC VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output cascode, holds OC against a 0.6 V load swing
 

@@ -129,11 +129,9 @@ XKT NCAS NCAS KMID VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.
 XKB KMID KMID VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L=8 lifts KMID and so the sink drains
 
 * POSITIVE MP CORE
-* Sinks and output copies are regular-Vt at W=2, which match about 1.7 times better than lvt W=1.
-* The higher Vgs lifts the branch nodes and leaves the on switches 0.15 V at ss_cold.
-XMP1 KP1 SP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks h, W=2 for copy match, L=8 for the loop speed
-XMP2 KP2 SP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP3 KP3 SP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1 KP1 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks h, lvt for headroom at ss_cold, L=8 for match
+XMP2 KP2 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3 KP3 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQP1 NP1 NCAS KP1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode, matches the copies' drain voltage
 XQP2 NP2 NCAS KP2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XQP3 NP3 NCAS KP3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -143,9 +141,9 @@ XRP3 NP3 NP3 SP VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145
 
 * NEGATIVE MP CORE
 * Same devices as the positive core.
-XMN1 KN1 SN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2 KN2 SN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN3 KN3 SN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 KN1 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2 KN2 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN3 KN3 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQN1 NN1 NCAS KN1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XQN2 NN2 NCAS KN2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XQN3 NN3 NCAS KN3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -167,19 +165,19 @@ XZN3 VDD NCAS NN3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 ad=0.145 as=0.1
 
 * OUTPUT COPIES
 * Each copy sinks 3h and a pedestal source returns 3 h0 = 6 u0, so its pin sinks 3(h - h0).
-XOP1 QP1 SP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gain 3, same unit as the branch sinks
+XOP1 QP1 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain 3, same unit as the branch sinks
 XEP1 EP1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pedestal 3 h0 = 6 u0
 XFP1 QP1 PC EP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKP1 WP1 NCAS QP1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output cascode, three branch cascodes
-XOP2 QP2 SP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOP2 QP2 SP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEP2 EP2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFP2 QP2 PC EP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKP2 WP2 NCAS QP2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XON1 QN1 SN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XON1 QN1 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEN1 EN1 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFN1 QN1 PC EN1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKN1 WN1 NCAS QN1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XON2 QN2 SN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XON2 QN2 SN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=8 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEN2 EN2 IB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFN2 QN2 PC EN2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKN2 WN2 NCAS QN2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=1 nf=1 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
