@@ -330,8 +330,8 @@ into the spec/ folder of its ``--out`` folder.
      - Command and design
      - Output folder
    * - C
-     - ``.ci/run`` on a clean clone at cc2a0c3, from 02:48 to 03:10 UTC on 2026-12-24, whose
-       ``signoff run signoff/skymargin.toml`` ended SIGNOFF OPEN with the three rows of
+     - ``.ci/run`` on a clean clone at 8d6fa50, from 20:03 UTC on 2026-12-24 (CIWALL), whose
+       ``signoff run signoff/skymargin.toml`` ended SIGNOFF OPEN with the four rows of
        signoff/pending open
      - build/signoff/skymargin
    * - H
@@ -669,8 +669,17 @@ does.
        extracted array".
    * - ``mac_drift``
      - Points still move in the last 300 ns of their 600 ns windows at ss_cold, by up to
-       8.35 mV in the CI run at cc2a0c3, and the tail is over by about 900 ns. It is held
+       8.86 mV in run C, and the tail is over by about 900 ns. It is held
        by the wiring of the branch nodes in the units whose branches cross between clamped
        and rectifying, the same wiring that holds the settling overshoot. Three attempts
        are recorded in the design note "mac: points still moving at the end of their
        600 ns windows".
+   * - ``mac_error_seeds``
+     - On mismatch samples the MAC error after calibration fails the 6% of full scale on
+       some seeds: after its own trim search the worst of 20 seeds at tt reads 8.72% on the
+       81-point grid in run C, and 3 of the 20 are over 6%. The trim is found with every pixel at 0 A and every
+       weight at code 0, and the two copies of each input and weight current that feed the
+       two sides of a multiplier differ by their mismatch, so the offset moves with the
+       pixel current where the trim cannot see it. The nominal figures of the results table
+       hold without mismatch. Three attempts are recorded in the design note "MAC error on
+       mismatch samples".

@@ -160,7 +160,9 @@ Records
 -------
 
 Both records run on ``model/sm_model_tt.txt``, the parameter file that the bench wrote at tt
-(its first line names the command), and neither runs in CI.
+(its first line names the command), and neither runs in CI. The figures below were made on
+the parameter file of the design before the input stage's mirror was enlarged, and have not
+been run again on the present file, which the ``model`` bench wrote in the CI run at 8d6fa50.
 
 ``make model-linearity`` (``python3 model/records.py linearity model/sm_model_tt.txt``)
 drives every weight code on each channel at 33 pixel levels from 0 to 2 uA, with the other

@@ -2,6 +2,8 @@
 
 A unit's gain on 8 (h(a) - h(a0)) is set by the margin sinks XMA1 to XMA3 and XMR1 to XMR3 and by the gain-8 copy XMH, all on S. The shape of h(a) is also set by the input diode XPA and its copies XPA1 to XPA3. Under the kit's mismatch each of these bends the unit's curve, and because the start-up trim is found at one input point only, the error grows with the pixel current and shows as the output move with every weight at code 0.
 
+The change below was not kept in the product. Alone it lowered the sigma of the output move from 37.4 to 32.7 mV over 20 seeds, about what its share predicts, at 31 ns more on the pixel step and with the MAC drift and power close to their limits, and together with the other two copy changes the grid on mismatch seeds did not improve at its worst seed (note on the MAC error on mismatch samples). The netlist keeps the lvt sinks.
+
 ## Block bench
 
 The scratch deck `build/h2/sac_mc.sp` holds one unit with its own 125 nA IB and its own NC, as the `sac` bench does. For each seed it prints the output current 8 h(a) - 8 h(0.25 uA) at a = 0.5, 0.75 and 1.0 uA, which is compared with the nominal run in %. It was run with `signoff sim build/h2/sac_NAME.toml sacmc --corner tt --samples 20 -j 1`. Device groups were switched off by giving them `mult=10000` (the kit scales only the mismatch by `mult`, and the draws keep their order).
@@ -35,7 +37,7 @@ The sinks were lvt for headroom at ss_cold. The operating point at ss_cold (1.62
 
 A plain swap to regular Vt raises S by 0.11 V and leaves the input copies on the edge of saturation, 5% under the diode's 1090 nA, so the comment was right. Doubling the sink width takes back 50 mV on S, and widening the three input rectifiers from W=1 to W=4 takes back the rest on the branch nodes. The reference branch copies XPR1 to XPR3 keep about 0.7 V of Vsd in every case.
 
-## Change
+## Change tried
 
 - XMA1 to XMA3 and XMR1 to XMR3 are nfet_01v8 W=2 L=3 (1.5 mV of threshold sigma, against 3.15 mV for the lvt W=1 L=3).
 - XMH is nfet_01v8 W=15.76 L=3 in 8 fingers. At its lower Vds the regular copy carries a larger share of h than the lvt one did (7.60 against 7.43 sink currents with 2 um fingers at tt, a = 0.25 uA), which put the `power` bench at 261.14 uW. Fingers of 1.97 um restore the unit's output within 0.1% and the supply current with it.
