@@ -11,10 +11,11 @@ CI runs `make check`, which ends in `signoff run` on each configuration. For sky
 | 522675f | the same command on a clean clone | 33 min 16 s | 1075 | 780 |
 | cc2a0c3 | `HOME=$(mktemp -d) bash .ci/run` on a clean clone | 21 min 50 s | 773 | 415 |
 | f91f05f | the same command on a clean clone | 23 min 26 s | 868 | 408 |
+| 8d6fa50 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone | 62 min 43 s | 2722 | 780 |
 
 The run at c93af24 used 363 CPU minutes on 8 cores, and the run at 539f931 had nothing else running on the machine. The design changed between c93af24 and 539f931 as well as the decks, so the gain is not all from KLU in `power` and `trim`. The design and decks of 522675f are those of 539f931, and every value in its spec/values.csv equals the run at 539f931, so the spread of about 6 minutes between these two runs comes from the machine and not from the project.
 
-The run at cc2a0c3 (02:48:52 to 03:10:42 UTC on 2026-12-24, nothing else running) has the design of 539f931 with the faster `stability`, `mac`, `model` and `trim` decks described below and in the note on bench run time. Its spec/values.csv is the same file as that of the run at 539f931, so every figure is unchanged, and CI is within the 30-minute aim. The run at f91f05f (03:17:18 to 03:40:44 UTC), whose later commits change only text, gave the same spec/values.csv again.
+The run at 8d6fa50 adds the 20 mismatch seeds of the `mac` grid, about 20 runs of 225 to 400 s, and shared the machine with other simulations for its first ten minutes. The run at cc2a0c3 (02:48:52 to 03:10:42 UTC on 2026-12-24, nothing else running) has the design of 539f931 with the faster `stability`, `mac`, `model` and `trim` decks described below and in the note on bench run time. Its spec/values.csv is the same file as that of the run at 539f931, so every figure is unchanged, and CI is within the 30-minute aim. The run at f91f05f (03:17:18 to 03:40:44 UTC), whose later commits change only text, gave the same spec/values.csv again.
 
 ## Spec stage at cc2a0c3
 
