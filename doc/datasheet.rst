@@ -681,11 +681,11 @@ does.
        are recorded in the design note "mac: points still moving at the end of their
        600 ns windows".
    * - ``mac_error_seeds``
-     - On mismatch samples the MAC error after calibration fails the 6% of full scale on
-       some seeds: after its own trim search the worst of 20 seeds at tt reads 8.72% on the
-       81-point grid in run C, and 3 of the 20 are over 6%. The trim is found with every pixel at 0 A and every
-       weight at code 0, and the two copies of each input and weight current that feed the
-       two sides of a multiplier differ by their mismatch, so the offset moves with the
-       pixel current where the trim cannot see it. The nominal figures of the results table
-       hold without mismatch. Three attempts are recorded in the design note "MAC error on
-       mismatch samples".
+     - On mismatch samples the MAC error after calibration fails the 6% of full scale. After
+       its own trim search, the worst of 20 seeds at tt reads 8.72% on the 81-point grid in
+       run C, and 3 of the 20 are over 6%. The trim is found with every pixel at 0 A and
+       every weight at code 0, while the two copies of each input and weight current that
+       feed the two sides of a multiplier differ by their mismatch, so the offset moves with
+       the pixel current where the trim cannot see it. The nominal figures of the results
+       table hold without mismatch. Three attempts are recorded in the design note "MAC
+       error on mismatch samples".
